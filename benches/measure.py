@@ -1,0 +1,87 @@
+"""Readers for the tables that the testbenches write with wrdata."""
+
+import math
+import os
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+def run_file(name):
+    return Path(os.environ.get("SIGNOFF_DIR", ".")) / name
+
+
+def read_table(path, names, complex_values=False):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by vector name.
+
+    The first column is the scale. A complex vector takes two columns under one name.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no table {path}")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: {len(lines)} lines, too short to read")
+    header = lines[0].split()
+    width = 2 if complex_values else 1
+    columns = {}
+    position = 1
+    while position < len(header):
+        columns.setdefault(header[position].lower(), position)
+        position += width
+    missing = [name for name in names if name.lower() not in columns]
+    if missing:
+        raise MeasureError(f"{path}: no column {', '.join(missing)} (has {', '.join(header[1:])})")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        words = line.split()
+        if len(words) != len(header):
+            raise MeasureError(f"{path}:{number}: {len(words)} columns, the header has {len(header)}")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path}:{number}: not finite: {line.strip()!r}")
+        rows.append(values)
+    data = np.array(rows)
+    scale = data[:, 0]
+    if np.any(np.diff(scale) <= 0):
+        raise MeasureError(f"{path}: the scale does not rise")
+    table = {"scale": scale}
+    for name in names:
+        start = columns[name.lower()]
+        if complex_values:
+            table[name] = data[:, start] + 1j * data[:, start + 1]
+        else:
+            table[name] = data[:, start]
+    return table
+
+
+def value_at(scale, values, point):
+    if not scale[0] <= point <= scale[-1]:
+        raise MeasureError(f"{point:g} lies outside the record ({scale[0]:g} to {scale[-1]:g})")
+    return float(np.interp(point, scale, values))
+
+
+def crossing(scale, values, level, rising, start, stop):
+    """First time in [start, stop] where values cross level in the given direction."""
+    inside = (scale >= start) & (scale <= stop)
+    index = np.nonzero(inside)[0]
+    for first, second in zip(index[:-1], index[1:]):
+        low, high = values[first], values[second]
+        if rising and low < level <= high or not rising and low > level >= high:
+            return scale[first] + (level - low) / (high - low) * (scale[second] - scale[first])
+    direction = "rise" if rising else "fall"
+    raise MeasureError(f"no {direction} through {level:.4g} between {start:g} and {stop:g}")
+
+
+def emit(figures):
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} is not finite")
+        print(f"{name} = {value:.6g}")

@@ -1,0 +1,41 @@
+.subckt th_bias ibias ibamp ibx ibcg ibs idac vcm vscm vdd vss
+
+* INPUT DIODE
+* ibias is also the gate line of every transconductor tail, at the same density.
+XM1 ibias ibias vss vss sg13_lv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; 50 uA, tail density
+
+* NMOS OUTPUTS
+XM2 ibx ibias vss vss sg13_lv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; 50 uA for the X sources
+XM3 ibcg ibias vss vss sg13_lv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; 50 uA for the cascode gate
+XM4 bp ibias vss vss sg13_lv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; 50 uA for the PMOS line
+
+* PMOS OUTPUTS
+XM5 bp bp vdd vdd sg13_lv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; 1.25 uA/sq
+XM6 ibamp bp vdd vdd sg13_lv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; 50 uA to the op-amp
+XM7 ibs bp vdd vdd sg13_lv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; 50 uA to the S sinks
+XM8 vscm bp vdd vdd sg13_lv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; 50 uA into XR3
+XM9 ota_tail bp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; 20 uA
+
+* COMMON-MODE REFERENCES
+XR1 vdd vcm vss rppd w=1u l=75u b=0 ; 19.5 kohm, VDD/2 for the op-amp
+XR2 vcm vss vss rppd w=1u l=75u b=0
+XC1 vcm vss cap_cmim w=20u l=20u ; 0.6 pF, quiet reference
+XR3 vscm vss vss rppd w=2u l=41u b=0 ; 5.4 kohm, 0.30 V for S at the 54 uA that the mirror gives
+XC2 vscm vss cap_cmim w=20u l=20u
+
+* DAC REFERENCE
+* The DAC current is VDD/4 across an rppd, so the trim step follows the
+* degeneration resistors of the transconductors.
+XR4 vdd dref vss rppd w=1u l=87u b=0 ; 22.6 kohm, 3:1 divider for VDD/4
+XR5 dref vss vss rppd w=1u l=29u b=0 ; 7.5 kohm
+XM10 oa dref ota_tail vdd sg13_lv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XM11 ob fb ota_tail vdd sg13_lv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XM12 oa oa vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM13 ob oa vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XC3 ob vss cap_cmim w=12u l=12u ; 0.22 pF, dominant pole of the reference loop
+XM14 dd ob fb vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XR6 fb vss vss rppd w=1u l=57u b=0 ; 14.9 kohm, 20 uA at 0.3 V
+XM15 dd dd vdd vdd sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XM16 idac dd vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 10 uA to the DAC
+
+.ends th_bias

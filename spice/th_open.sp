@@ -1,0 +1,36 @@
+.subckt th_open vinp vinn voutp voutn fbp fbn chp chn acmo acmi scmo scmi clk ibias cal cmp_clk cmp_swap cmp_q
++ trim5 trim4 trim3 trim2 trim1 trim0 vdd vss
+
+* BIAS
+Xbias ibias ibamp ibx ibcg ibs idac vcm vscm vdd vss th_bias
+
+* INPUT PATH, G_MIN
+Xshift vinp vinn minp minn cal vdd vss th_shift
+Xmin1 minp minn xn xp ibias vss th_gm
+Xmin2 minp minn xn xp ibias vss th_gm
+Xmin3 minp minn xn xp ibias vss th_gm
+Xmin4 minp minn xn xp ibias vss th_gm
+
+* FEEDBACK, G_MFB
+Xmfb1 mfbp mfbn xn xp ibias vss th_gm
+Xmfb2 mfbp mfbn xn xp ibias vss th_gm
+Xmfb3 mfbp mfbn xn xp ibias vss th_gm
+
+* FEEDFORWARD, G_MFF
+Xmff1 mffp mffn xn xp ibias vss th_gm
+Xmff2 mffp mffn xn xp ibias vss th_gm
+
+* CORE
+Xcore xp xn voutp voutn fbp fbn chp chn acmo acmi scmo scmi mfbp mfbn mffp mffn clk vscm vcm ibamp ibx ibcg ibs
++ vdd vss th_core
+
+* TRIM
+Xdac xp xn idac trim5 trim4 trim3 trim2 trim1 trim0 vdd vss th_dac
+Xcmp voutp voutn cmp_clk cmp_swap cmp_q vdd vss th_cmp
+
+* WIRE ESTIMATES
+* X runs past nine transconductors and the DAC.
+Cwxp xp vss 60f
+Cwxn xn vss 60f
+
+.ends th_open

@@ -1,0 +1,88 @@
+.subckt th_steer xp xn vgp vgn clk vscm scmo scmi ibx ibcg ibs vdd vss
+
+* X SOURCE REFERENCE
+* The reference source sees the same VDS as the sources at X, through a scaled copy
+* of the cascode, so the 32.5:1 ratio holds at 0.3 V of headroom.
+XM1 xr ibx vdd vdd sg13_lv_pmos w=28u l=0.75u ng=2 as=9.52p ad=5.32p ps=57.36u pd=28.76u ; 1/32.5 of a source at X
+XM2 ibx ibcg xr vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; cascode copy at the CG density
+
+* CASCODE GATE
+* X sits 0.3 V below VDD at every corner: the drop across XR1 at 50 uA, plus the
+* VSG of a cascode copy, puts the cascode gate there.
+XR1 vdd r vss rppd w=2u l=45u b=0 ; 5.9 kohm, 0.3 V at 50 uA
+XM3 ibcg ibcg r vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 1/10 of a cascode
+
+* SOURCES AT X
+XM4 xp ibx vdd vdd sg13_lv_pmos w=900u l=0.75u ng=60 as=175.5p ad=171p ps=953.4u pd=922.8u ; 1.625 mA, 1.4 uA/sq for 0.2 V headroom, 675 um2
+XM5 xn ibx vdd vdd sg13_lv_pmos w=900u l=0.75u ng=60 as=175.5p ad=171p ps=953.4u pd=922.8u
+
+* CASCODES X TO S
+XM6 sp ibcg xp vdd sg13_lv_pmos w=40u l=0.13u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; 0.5 mA at 1.6 uA/sq, gm near 6 mS for the X pole
+XM7 sn ibcg xn vdd sg13_lv_pmos w=40u l=0.13u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+
+* FIXED SINKS AT S
+XM8 ibs ibs vss vss sg13_lv_nmos w=12.5u l=1u as=4.25p ad=4.25p ps=25.68u pd=25.68u ; 50 uA reference
+XM9 sp ibs vss vss sg13_lv_nmos w=100u l=1u ng=8 as=22.75p ad=19p ps=128.6u pd=103u ; 0.4 mA, 100 um2 for offset
+XM10 sn ibs vss vss sg13_lv_nmos w=100u l=1u ng=8 as=22.75p ad=19p ps=128.6u pd=103u
+
+* S COMMON-MODE LOOP
+* Two PMOS pairs compare each S with vscm. The vscm halves feed the diode that
+* drives the trim sinks, so a high S draws more current. The diode (scmo) and the
+* sink gates (scmi) are joined outside, where the loop can be opened.
+XM11 ta ibx vdd vdd sg13_lv_pmos w=28u l=0.75u ng=2 as=9.52p ad=5.32p ps=57.36u pd=28.76u ; 50 uA tail
+XM12 tb ibx vdd vdd sg13_lv_pmos w=28u l=0.75u ng=2 as=9.52p ad=5.32p ps=57.36u pd=28.76u
+XM13 da sp ta vdd sg13_lv_pmos w=20u l=0.25u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; weak inversion for gain at a 0.3 V gate
+XM14 scmo vscm ta vdd sg13_lv_pmos w=20u l=0.25u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+XM15 da sn tb vdd sg13_lv_pmos w=20u l=0.25u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+XM16 scmo vscm tb vdd sg13_lv_pmos w=20u l=0.25u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+XM17 da da vss vss sg13_lv_nmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; balances the other branch
+XM18 scmo scmo vss vss sg13_lv_nmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; 50 uA nominal
+XM19 sp scmi vss vss sg13_lv_nmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 100 uA nominal, covers the source error
+XM20 sn scmi vss vss sg13_lv_nmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+
+* STEERING SWITCHES
+* The dump node is shared, so the differential error circulates in hold. Its
+* capacitor gives the S loop about the same plant in hold as in track.
+XM21 sp trk vgp vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; about 300 ohm at slow_cold
+XM22 sn trk vgn vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XM23 sp hld dump vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XM24 sn hld dump vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XC1 dump vss cap_cmim w=28u l=28u ; 1.2 pF
+
+* CHANGE-OVER DRIVERS
+* Each gate rises at once and falls after the delay line, so the incoming switch
+* is on before the outgoing one opens (make before break).
+XM30 ck1 clk vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM31 ck1 clk vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM32 ck2 ck1 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM33 ck2 ck1 vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM34 dl1 ck2 vss vss sg13_lv_nmos w=0.5u l=0.25u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; slow stages set the overlap
+XM35 dl1 ck2 vdd vdd sg13_lv_pmos w=1u l=0.25u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM36 dl2 dl1 vss vss sg13_lv_nmos w=0.5u l=0.25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM37 dl2 dl1 vdd vdd sg13_lv_pmos w=1u l=0.25u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM38 dl3 dl2 vss vss sg13_lv_nmos w=0.5u l=0.25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM39 dl3 dl2 vdd vdd sg13_lv_pmos w=1u l=0.25u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM40 ckd dl3 vss vss sg13_lv_nmos w=0.5u l=0.25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM41 ckd dl3 vdd vdd sg13_lv_pmos w=1u l=0.25u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* hold gate, NAND of clock and delayed clock
+XM42 hld ck2 n1 vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM43 n1 ckd vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM44 hld ck2 vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM45 hld ckd vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* track gate, OR of clock and delayed clock
+XM46 nt ck2 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM47 nt ckd vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM48 nt ck2 n2 vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XM49 n2 ckd vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XM50 trk nt vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM51 trk nt vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+
+* WIRE ESTIMATES
+Cwsp sp vss 20f
+Cwsn sn vss 20f
+Cwxp xp vss 20f
+Cwxn xn vss 20f
+
+.ends th_steer
