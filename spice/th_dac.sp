@@ -1,6 +1,7 @@
 .subckt th_dac xp xn iref b5 b4 b3 b2 b1 b0 vdd vss
 
 * REFERENCE
+* Self-cascoded units hold every foot within a few mV of mid, so the spread of the sink drains (0.46 to 0.94 V) barely reaches the ratio.
 XMref mid iref vss vss sg13_lv_nmos w=12.5u l=8u ng=25 as=2.45p ad=2.45p ps=22.8u pd=22.8u ; 25 units of 0.5u x 8u, so one unit is iref/25
 XMrefc iref iref mid vss sg13_lv_nmos w=25u l=4u ng=25 as=4.9p ad=4.9p ps=35.8u pd=35.8u ; self-cascode, four times the squares of XMref
 

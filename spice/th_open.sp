@@ -26,7 +26,7 @@ Xcore xp xn voutp voutn fbp fbn chp chn acmo acmi scmo scmi mfbp mfbn mffp mffn 
 
 * TRIM
 Xdac xp xn idac trim5 trim4 trim3 trim2 trim1 trim0 vdd vss th_dac
-Xcmp voutp voutn cmp_clk cmp_swap cmp_q vdd vss th_cmp
+Xcmp voutp voutn cmp_clk cmp_swap cal cmp_q vdd vss th_cmp
 
 * WIRE ESTIMATES
 * X runs past nine transconductors and the DAC.

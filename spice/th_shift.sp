@@ -7,11 +7,12 @@ XM2 cal_b cal vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.
 * SERIES SWITCHES
 * Both devices of each gate are wide because the pins sit near mid-supply, where
 * neither alone turns on well at 1.08 V. The feedback copy keeps them on, so their
-* resistance and its signal dependence appear equally in both paths.
-XM3 inp cal_b ap vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; about 150 ohm with the PMOS, 2.5 % of a leg
-XM4 inp cal ap vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; PMOS four times weaker per square
-XM5 inn cal_b an vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-XM6 inn cal an vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+* resistance and its signal dependence appear equally in both paths. At a third of
+* this width the switches alone gave -47 dBc of HD3 at full scale.
+XM3 inp cal_b ap vss sg13_lv_nmos w=24u l=0.13u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u ; about 50 ohm with the PMOS, kept low for linearity
+XM4 inp cal ap vdd sg13_lv_pmos w=48u l=0.13u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u ; PMOS four times weaker per square
+XM5 inn cal_b an vss sg13_lv_nmos w=24u l=0.13u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
+XM6 inn cal an vdd sg13_lv_pmos w=48u l=0.13u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u
 
 * INPUT SHORT
 * Both divider inputs are tied to one node, which the bottom resistor holds at VDD/2

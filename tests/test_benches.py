@@ -12,7 +12,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+import measure  # noqa: E402
 import noise  # noqa: E402
+import offset  # noqa: E402
 import settling  # noqa: E402
 import startup  # noqa: E402
 
@@ -127,6 +129,54 @@ class Startup(unittest.TestCase):
             code, figures, err = call(startup.main, folder)
         self.assertEqual(code, 1)
         self.assertIn("no column", err)
+
+
+def calibration_record(before_mv, after_mv, code, done_at=1.75e-6):
+    time = np.arange(0, 2300e-9, 100e-12)
+    supply = 1.2
+    reset = np.where(time < 300e-9, 0.0, supply)
+    done = np.where(time < done_at, 0.0, supply)
+    tone = 0.25 * np.sin(2 * math.pi * 5e6 * time + 0.4)
+    vout = np.where(time < 300e-9, before_mv * 1e-3, 0.003 * np.sin(time * 1e8))
+    vout = np.where(time >= done_at, after_mv * 1e-3 + tone, vout)
+    # held samples: the value at each falling edge is kept until the next rise
+    period = 25e-9
+    phase = np.mod(time, period)
+    last_fall = time - phase + 12.5e-9
+    held = np.interp(np.where(phase >= 12.5e-9, last_fall, time), time, vout)
+    columns = {"scale": time, "vout": held, "reset": reset, "done": done}
+    for bit in range(6):
+        columns[f"bit{bit}"] = np.where(time >= done_at, supply * ((code >> bit) & 1), supply * (bit == 5))
+    return columns
+
+
+class Offset(unittest.TestCase):
+    def test_known_offsets_and_code(self):
+        figures = offset.calibration(calibration_record(-14.2, 0.8, 52), 25e-9, 24e-9, 200e-9, 1900e-9, 4, 16)
+        self.assertAlmostEqual(figures["offset_before_mv"], 14.2, delta=1e-6)
+        self.assertAlmostEqual(figures["offset_after_mv"], 0.8, delta=1e-3)
+        self.assertEqual(figures["trim_code"], 52.0)
+        self.assertAlmostEqual(figures["cal_time_ns"], 1450.0, delta=0.2)
+
+    def test_factor_of_two_and_sign(self):
+        one = offset.calibration(calibration_record(5.0, 0.6, 11), 25e-9, 24e-9, 200e-9, 1900e-9, 4, 16)
+        two = offset.calibration(calibration_record(-10.0, -1.2, 11), 25e-9, 24e-9, 200e-9, 1900e-9, 4, 16)
+        self.assertAlmostEqual(two["offset_before_mv"] / one["offset_before_mv"], 2.0, places=6)
+        self.assertAlmostEqual(two["offset_after_mv"] / one["offset_after_mv"], 2.0, delta=0.01)
+        self.assertEqual(one["trim_code"], 11.0)
+
+    def test_late_or_missing_calibration_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            offset.calibration(calibration_record(5.0, 0.6, 11, done_at=1.95e-6), 25e-9, 24e-9, 200e-9, 1900e-9, 4, 16)
+        with self.assertRaises(measure.MeasureError):
+            offset.calibration(calibration_record(5.0, 0.6, 11, done_at=9e-6), 25e-9, 24e-9, 200e-9, 1900e-9, 4, 16)
+
+    def test_garbled_record_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            shutil.copy(CASES / "settle_garbled.txt", Path(folder) / "calibration.txt")
+            code, figures, err = call(offset.main, folder)
+        self.assertEqual(code, 1)
+        self.assertEqual(figures, {})
 
 
 class Noise(unittest.TestCase):

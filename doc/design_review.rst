@@ -1,0 +1,116 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by reviewers who worked
+concrete cases through it by hand. Each finding below was fixed in the plan or
+kept with its reason, and each names the bench or run that now covers it. A
+second reading of the plan (row S1) came after the first circuits existed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - A lead zero at 80 MHz with its pole at 320 MHz leaves a closed-loop root
+       near 0.64e9 rad/s that carries most of the step, so a 0.5 V step needs
+       13.6 ns at slow_hot against 12.5 ns.
+     - serious
+     - The zero sits at the crossover and the pole about four times higher
+       (th_lead, 154 MHz). Settling is judged on the closed-loop step.
+     - ``settling.error_mv`` and ``settling.tail_tau_ns`` at every corner
+   * - R2
+     - With G_mfb equal to G_min and a DC path through the lead, G_meff(0) is
+       1.24 G_min, the gain is -0.81 and the margin falls to about 34 degrees.
+     - serious
+     - One unit cell in 4:3:2 instances, with th_lead at half the DC ratio of
+       th_shift, so G_meff(0) equals G_min.
+     - ``tone.gain`` and ``stability.fc_track_mhz``
+   * - R3
+     - Real VG capacitance (0.7 pF) puts the amplifier's closed-loop pole at
+       320 to 355 MHz and the track margin near 50 degrees.
+     - serious
+     - VG capacitance budgeted, amplifier loop above 560 MHz, short L in the
+       cascodes and switches.
+     - ``stability.pm_track_deg``, ``stability.fc_amp_mhz`` (beta x GBW) and
+       ``stability.x_pole_mhz``
+   * - R4
+     - A second stage at L = 0.5 um on 1.3 pF of output load gives p2 near
+       520 MHz and 46 to 50 degrees.
+     - serious
+     - Second stage at short L, 2.0 mA for th_amp, output load listed.
+     - ``stability.pm_amp_deg`` at every corner
+   * - R5
+     - One code moves the differential output by twice the per-side step, and
+       a step taken from the bench current does not follow G_meff, so the
+       residual reaches 3.5 mV.
+     - serious
+     - One code is 1 mV differential, the DAC current is VDD/4 across an rppd,
+       and the applied code is (c1 + c2 + 1)/2.
+     - ``offset.offset_after_mv`` at every corner with mismatch, and the
+       controller testbench sweep across one step
+   * - R6
+     - The S common-mode loop sees about 1.05 pF in track and 0.1 pF in hold, so
+       a loop with 76 degrees in track keeps about 25 in hold.
+     - serious
+     - One shared dump node with 1.2 pF, so both states load the loop alike.
+     - ``stability.pm_cmfb_steer_deg``, the lower of track and hold, and
+       ``startup.s_cm_error_mv``
+   * - R7
+     - The feedforward pair at fast_cold leaves saturation when X is set from a
+       ground-referenced cascode gate.
+     - serious at fast_cold
+     - X is set from VDD through a cascode replica. The first circuit put X at
+       VDD - 0.3 V rather than VDD - 0.2 V, because the sources at X fell out of
+       saturation at 0.2 V.
+     - ``tone.gmin_headroom_mv`` and ``tone.gmff_headroom_mv`` at fast_cold
+   * - R8
+     - A capacitor across the VDD leg of the lead divider makes a lag.
+     - minor
+     - The capacitor bridges the leg from the output to the tap.
+     - The track-loop phase in ``stability.pm_track_deg``
+   * - R9
+     - At slow_cold a switch at 0.3 V needs 0.95 V of gate, so phases crossing
+       at 60 to 75 % leave both switches off for about 70 ps.
+     - minor
+     - The drivers raise the incoming gate at once and drop the outgoing one
+       after a delay line (make before break).
+     - ``settling.both_off_ps``, ``settling.overlap_ps`` and
+       ``settling.s_excursion_mv`` at slow_cold and fast_cold
+   * - R10
+     - A short across the divider outputs misses the dividers' own mismatch.
+     - minor
+     - The short ties the divider inputs, ahead of the dividers.
+     - ``offset.offset_after_mv`` with mismatch
+   * - R11
+     - The noise stretch row is out of reach with 1.75 mA in the PMOS sources
+       at X under 0.2 V of headroom.
+     - minor, stretch
+     - None within the power and headroom budgets. The row stays printed.
+     - ``noise.noise_uv`` with each device's share
+   * - R12
+     - Tails at 21 um2 give 26 mV of 3 sigma offset, which with the comparator
+       saturates the search.
+     - minor
+     - Matched area reserved for tails, sources and sinks.
+     - ``offset.offset_before_mv`` at every corner
+   * - R13
+     - About 52 whole-circuit runs fit the CI budget only if each stays under
+       about 3.5 minutes.
+     - minor
+     - Each whole-circuit run is kept to 3 minutes on one thread, and faults aim
+       at short benches.
+     - Run times in the README
+   * - S1
+     - With a tone at the pins when reset is released, a switch across the pins
+       behind 50 ohm per side leaves 23 mV peak, which the search trims as
+       offset. A bench with a quiet source never sees it.
+     - serious
+     - Series switches open the pins during calibration and tie both divider
+       inputs to one node held at VDD/2. The feedback divider carries the same
+       series switches, always closed.
+     - ``offset.offset_after_mv``, run with a full-scale tone at the pins
