@@ -9,7 +9,7 @@ Banhold offset before and after calibration, controller in d_cosim, tone at the 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Ibias vdd ibias 50u
-Vclk clk_src 0 pulse(0 {vdd} 0 100p 100p 12.4n {period})
+Vclk clk_src 0 pulse({vdd} 0 12.5n 100p 100p 12.4n {period})
 Rclk clk_src clk 50
 Vrst rst_src 0 pwl(0 0 {release} 0 {release+100p} {vdd})
 Rrst rst_src rst_n 50
@@ -32,8 +32,8 @@ Ccal cal_done 0 5f
 .save v(voutp) v(voutn) v(rst_n) v(cal_done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 
 .control
-tran 50p 2300n 0 100p
-linearize 100p
+tran 100p 2300n 0 100p
+linearize v(voutp) v(voutn) v(rst_n) v(cal_done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 let vout = v(voutp) - v(voutn)
 let reset = v(rst_n)
 let done = v(cal_done)

@@ -6,7 +6,7 @@ Banhold settling, 0.5 V differential input step at the start of a track phase
 * SUPPLY, BIAS AND CLOCK
 Vdd vdd 0 {vdd}
 Ibias vdd ibias 50u
-Vclk clk_src 0 pulse(0 {vdd} 0 100p 100p 12.4n {period})
+Vclk clk_src 0 pulse({vdd} 0 12.5n 100p 100p 12.4n {period})
 Rclk clk_src clk 50
 
 * INPUT STEP, -0.25 V TO +0.25 V DIFFERENTIAL
@@ -25,16 +25,16 @@ Clp voutp 0 0.5p
 Cln voutn 0 0.5p
 
 .options method=gear reltol=1e-4
-.save v(voutp) v(voutn) v(xdut.xcore.xsteer.trk) v(xdut.xcore.xsteer.hld) v(xdut.xcore.xsteer.sp) v(xdut.xcore.xsteer.sn)
+.save v(voutp) v(voutn) v(xdut.xopen.xcore.xsteer.trk) v(xdut.xopen.xcore.xsteer.hld) v(xdut.xopen.xcore.xsteer.sp) v(xdut.xopen.xcore.xsteer.sn)
 
 .control
-tran 10p 190n 95n 20p
-linearize 5p
+tran 5p 190n 95n 20p
+linearize v(voutp) v(voutn) v(xdut.xopen.xcore.xsteer.trk) v(xdut.xopen.xcore.xsteer.hld) v(xdut.xopen.xcore.xsteer.sp) v(xdut.xopen.xcore.xsteer.sn)
 let vout = v(voutp) - v(voutn)
-let trk = v(xdut.xcore.xsteer.trk)
-let hld = v(xdut.xcore.xsteer.hld)
-let sp = v(xdut.xcore.xsteer.sp)
-let sn = v(xdut.xcore.xsteer.sn)
+let trk = v(xdut.xopen.xcore.xsteer.trk)
+let hld = v(xdut.xopen.xcore.xsteer.hld)
+let sp = v(xdut.xopen.xcore.xsteer.sp)
+let sn = v(xdut.xopen.xcore.xsteer.sn)
 set wr_singlescale
 set wr_vecnames
 wrdata settle.txt vout trk hld sp sn

@@ -8,7 +8,7 @@ Banhold start-up, 1 us supply ramp, common-mode levels 2 us later
 * The clock and the input common mode follow the supply, as their drivers would.
 Vdd vdd 0 pwl(0 0 1u {vdd})
 Ibias vdd ibias 50u
-Vunit unit 0 pulse(0 1 0 100p 100p 12.4n {period})
+Vunit unit 0 pulse(1 0 12.5n 100p 100p 12.4n {period})
 Bclk clk_src 0 v=v(vdd)*v(unit)
 Rclk clk_src clk 50
 Binp inp_src 0 v=v(vdd)/2
@@ -30,8 +30,8 @@ Cln voutn 0 0.5p
 + v(xdut.xopen.xcore.vgp) v(xdut.xopen.xcore.vgn)
 
 .control
-tran 50p 3001n 2950n 200p uic
-linearize 10p
+tran 10p 3001n 2950n 200p uic
+linearize v(voutp) v(voutn) v(xdut.xopen.vcm) v(xdut.xopen.vscm) v(xdut.xopen.xcore.xsteer.sp) v(xdut.xopen.xcore.xsteer.sn) v(xdut.xopen.xcore.vgp) v(xdut.xopen.xcore.vgn)
 let vout_cm = (v(voutp) + v(voutn)) / 2
 let vout_ref = v(xdut.xopen.vcm)
 let s_cm = (v(xdut.xopen.xcore.xsteer.sp) + v(xdut.xopen.xcore.xsteer.sn)) / 2

@@ -6,7 +6,7 @@ Banhold tone, 128 held samples of 4.6875 MHz at 40 MS/s
 * SUPPLY, BIAS AND CLOCK
 Vdd vdd 0 {vdd}
 Ibias vdd ibias 50u
-Vclk clk_src 0 pulse(0 {vdd} 0 100p 100p 12.4n {period})
+Vclk clk_src 0 pulse({vdd} 0 12.5n 100p 100p 12.4n {period})
 Rclk clk_src clk 50
 
 * INPUT, 100 OHM DIFFERENTIAL
@@ -26,11 +26,11 @@ Clp voutp 0 0.5p
 Cln voutn 0 0.5p
 
 .options method=gear reltol=1e-4
-.save v(voutp) v(voutn) v(vinp) v(vinn) i(vdd)
-.save @n.xdut.xmin1.xm1.nsg13_lv_nmos[vds] @n.xdut.xmin1.xm1.nsg13_lv_nmos[vdss]
-.save @n.xdut.xmin1.xm2.nsg13_lv_nmos[vds] @n.xdut.xmin1.xm2.nsg13_lv_nmos[vdss]
-.save @n.xdut.xmff1.xm1.nsg13_lv_nmos[vds] @n.xdut.xmff1.xm1.nsg13_lv_nmos[vdss]
-.save @n.xdut.xmff1.xm2.nsg13_lv_nmos[vds] @n.xdut.xmff1.xm2.nsg13_lv_nmos[vdss]
+.save v(voutp) v(voutn) v(vinp) v(vinn) v(vdd) i(vdd)
+.save @n.xdut.xopen.xmin1.xm1.nsg13_lv_nmos[vds] @n.xdut.xopen.xmin1.xm1.nsg13_lv_nmos[vdss]
+.save @n.xdut.xopen.xmin1.xm2.nsg13_lv_nmos[vds] @n.xdut.xopen.xmin1.xm2.nsg13_lv_nmos[vdss]
+.save @n.xdut.xopen.xmff1.xm1.nsg13_lv_nmos[vds] @n.xdut.xopen.xmff1.xm1.nsg13_lv_nmos[vdss]
+.save @n.xdut.xopen.xmff1.xm2.nsg13_lv_nmos[vds] @n.xdut.xopen.xmff1.xm2.nsg13_lv_nmos[vdss]
 
 .control
 tran 50p 3600n 0 200p
@@ -56,10 +56,10 @@ let supply = -1000 * i(vdd) * v(vdd)
 meas tran power_mw avg supply from=400n to=3600n
 
 * PAIR HEADROOM AT THE TONE PEAK
-let min_margin = @n.xdut.xmin1.xm1.nsg13_lv_nmos[vds] - @n.xdut.xmin1.xm1.nsg13_lv_nmos[vdss]
-let min_margin2 = @n.xdut.xmin1.xm2.nsg13_lv_nmos[vds] - @n.xdut.xmin1.xm2.nsg13_lv_nmos[vdss]
-let mff_margin = @n.xdut.xmff1.xm1.nsg13_lv_nmos[vds] - @n.xdut.xmff1.xm1.nsg13_lv_nmos[vdss]
-let mff_margin2 = @n.xdut.xmff1.xm2.nsg13_lv_nmos[vds] - @n.xdut.xmff1.xm2.nsg13_lv_nmos[vdss]
+let min_margin = @n.xdut.xopen.xmin1.xm1.nsg13_lv_nmos[vds] - @n.xdut.xopen.xmin1.xm1.nsg13_lv_nmos[vdss]
+let min_margin2 = @n.xdut.xopen.xmin1.xm2.nsg13_lv_nmos[vds] - @n.xdut.xopen.xmin1.xm2.nsg13_lv_nmos[vdss]
+let mff_margin = @n.xdut.xopen.xmff1.xm1.nsg13_lv_nmos[vds] - @n.xdut.xopen.xmff1.xm1.nsg13_lv_nmos[vdss]
+let mff_margin2 = @n.xdut.xopen.xmff1.xm2.nsg13_lv_nmos[vds] - @n.xdut.xopen.xmff1.xm2.nsg13_lv_nmos[vdss]
 meas tran gmin_a min min_margin from=400n to=3600n
 meas tran gmin_b min min_margin2 from=400n to=3600n
 meas tran gmff_a min mff_margin from=400n to=3600n

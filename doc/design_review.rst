@@ -84,8 +84,13 @@ second reading of the plan (row S1) came after the first circuits existed.
    * - R10
      - A short across the divider outputs misses the dividers' own mismatch.
      - minor
-     - The short ties the divider inputs, ahead of the dividers.
-     - ``offset.offset_after_mv`` with mismatch
+     - The plan's fix put the short ahead of the dividers, which needs a switch
+       in series with each divider input. That switch carried the divider
+       current and set the distortion (HD3 of -47 to -66 dBc over the input
+       common-mode range), so the switches now sit between the taps and the
+       gates. The input divider's mismatch (0.7 mV sigma at the output) is left
+       to the offset row, with its area as the only remedy.
+     - ``offset.offset_after_mv`` with mismatch at every corner
    * - R11
      - The noise stretch row is out of reach with 1.75 mA in the PMOS sources
        at X under 0.2 V of headroom.
@@ -110,7 +115,8 @@ second reading of the plan (row S1) came after the first circuits existed.
        behind 50 ohm per side leaves 23 mV peak, which the search trims as
        offset. A bench with a quiet source never sees it.
      - serious
-     - Series switches open the pins during calibration and tie both divider
-       inputs to one node held at VDD/2. The feedback divider carries the same
-       series switches, always closed.
+     - In calibration, switches open between the divider taps and the G_min
+       gates and tie both gates to the mean of the two taps, where the tone
+       cancels. The feedback divider has the same switches, held closed. No
+       switch carries signal current.
      - ``offset.offset_after_mv``, run with a full-scale tone at the pins

@@ -21,9 +21,9 @@ XM6 sp ibcg xp vdd sg13_lv_pmos w=40u l=0.13u ng=4 as=10.6p ad=7.6p ps=62.12u pd
 XM7 sn ibcg xn vdd sg13_lv_pmos w=40u l=0.13u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 
 * FIXED SINKS AT S
-XM8 ibs ibs vss vss sg13_lv_nmos w=12.5u l=1u as=4.25p ad=4.25p ps=25.68u pd=25.68u ; 50 uA reference
-XM9 sp ibs vss vss sg13_lv_nmos w=100u l=1u ng=8 as=22.75p ad=19p ps=128.6u pd=103u ; 0.4 mA, 100 um2 for offset
-XM10 sn ibs vss vss sg13_lv_nmos w=100u l=1u ng=8 as=22.75p ad=19p ps=128.6u pd=103u
+XM8 ibs ibs vss vss sg13_lv_nmos w=25u l=2u ng=2 as=8.5p ad=4.75p ps=51.36u pd=25.76u ; 54 uA reference
+XM9 sp ibs vss vss sg13_lv_nmos w=120u l=2u ng=8 as=27.3p ad=22.8p ps=153.6u pd=123u ; 0.26 mA, below the lowest cascode current, 240 um2 for offset
+XM10 sn ibs vss vss sg13_lv_nmos w=120u l=2u ng=8 as=27.3p ad=22.8p ps=153.6u pd=123u
 
 * S COMMON-MODE LOOP
 * Two PMOS pairs compare each S with vscm. The vscm halves feed the diode that
@@ -37,8 +37,8 @@ XM15 da sn tb vdd sg13_lv_pmos w=20u l=0.25u ng=2 as=6.8p ad=3.8p ps=41.36u pd=2
 XM16 scmo vscm tb vdd sg13_lv_pmos w=20u l=0.25u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 XM17 da da vss vss sg13_lv_nmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; balances the other branch
 XM18 scmo scmo vss vss sg13_lv_nmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; 50 uA nominal
-XM19 sp scmi vss vss sg13_lv_nmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 100 uA nominal, covers the source error
-XM20 sn scmi vss vss sg13_lv_nmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XM19 sp scmi vss vss sg13_lv_nmos w=15u l=0.5u as=5.1p ad=5.1p ps=30.68u pd=30.68u ; 150 uA nominal, 0 to 300 uA covers the source error
+XM20 sn scmi vss vss sg13_lv_nmos w=15u l=0.5u as=5.1p ad=5.1p ps=30.68u pd=30.68u
 
 * STEERING SWITCHES
 * The dump node is shared, so the differential error circulates in hold. Its

@@ -13,11 +13,11 @@ vgnd vss 0 0
 
 * HELD OUTPUTS
 * The search holds prior until settle after the first strobe, then level, so the second strobe sees a previous decision.
-* The delay pass steps the input lead before each strobe, as the hold phase would.
+* The delay pass moves to the first level 100 ns ahead, then steps the input lead before each later strobe, as the hold phase would.
 vcm cm 0 {vdd/2}
 vsearch search_diff 0 pwl(0 {prior} {start+settle} {prior} {start+settle+edge} {level})
 vdelay delay_diff 0 pwl(0 {trip-far}
-+ {start+200n-lead} {trip-far} {start+200n-lead+edge} {trip+overdrive}
++ {start+100n} {trip-far} {start+100n+edge} {trip+overdrive}
 + {start+225n-lead} {trip+overdrive} {start+225n-lead+edge} {trip-overdrive}
 + {start+325n-lead} {trip-overdrive} {start+325n-lead+edge} {trip+overdrive}
 + {start+350n-lead} {trip+overdrive} {start+350n-lead+edge} {trip-overdrive})

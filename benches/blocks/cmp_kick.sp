@@ -50,7 +50,17 @@ xidle idle_p bias_n clk_low swap en_low q_idle vdd vss th_cmp
 xon on_p bias_n clk_low swap en q_on vdd vss th_cmp
 xheld held_p low_n clk_high swap en q_held vdd vss th_cmp
 
-.save v(common) v(difference) v(deviation) v(q) i(vidle) i(von) i(vheld) i(vdut) i(voff)
+* COPY FOR PREAMPLIFIER SETTLING
+* A 10 mV differential step at start from ideal sources, so the figure is the comparator's own.
+vstp step_p 0 pwl(0 {vdd/2} {start} {vdd/2} {start+edge} {vdd/2+5m})
+vstn step_n 0 pwl(0 {vdd/2} {start} {vdd/2} {start+edge} {vdd/2-5m})
+xstep step_p step_n clk_low swap en q_step vdd vss th_cmp
+bpre preamp_diff 0 v={v(xstep.out_p) - v(xstep.out_n)}
+
+.save v(common) v(difference) v(deviation) v(q) v(preamp_diff) i(vidle) i(von) i(vheld) i(vdut) i(voff) v(xon.out_p) v(xon.out_n)
+
+* A symmetric operating point leaves the unloaded latch of the disabled copy half way, drawing crowbar current.
+.ic v(q_off)=0
 
 .control
 let stop = start + 2*width
@@ -76,6 +86,14 @@ echo "kick_cm_mv = $&kick_cm_mv"
 echo "kick_diff_mv = $&kick_diff_mv"
 echo "settle_ns = $&settle_ns"
 
+* PREAMPLIFIER STEP, LAST SAMPLE OUTSIDE 1 % OF THE FINAL VALUE
+let final = v(preamp_diff)[length(time) - 1]
+let initial = vecmin(v(preamp_diff)*(time lt start) + 1*(time ge start))
+let band = 0.01*abs(final - initial)
+let away = abs(v(preamp_diff) - final) gt band
+let preamp_settle_ns = 1e9*vecmax(away*(time ge start)*(time - start))
+echo "preamp_settle_ns = $&preamp_settle_ns"
+
 * SUPPLY CURRENT BEFORE THE STROBE
 meas tran on_current avg i(vdut) from=1n to=4.5n
 meas tran off_current avg i(voff) from=1n to=4.5n
@@ -92,16 +110,18 @@ ac lin 1 10meg 10meg
 let cin_off_ff = -1e15*imag(i(vidle))/(2*pi*10e6)
 let cin_on_ff = -1e15*imag(i(von))/(2*pi*10e6)
 let gain = abs(v(xon.out_p) - v(xon.out_n))
-let preamp_gain = gain[0]
+let preamp_gain = gain
 echo "cin_off_ff = $&cin_off_ff"
 echo "cin_on_ff = $&cin_on_ff"
 echo "preamp_gain = $&preamp_gain"
+set gain_value = $&preamp_gain
 
 * PREAMPLIFIER NOISE
 * Integrated at the preamplifier output and referred back through the gain at 10 MHz.
+save all
 noise v(xon.out_p, xon.out_n) von dec 10 1k 100g
 setplot noise2
-let preamp_noise_uv = 1e6*onoise_total/preamp_gain
+let preamp_noise_uv = 1e6*onoise_total/$gain_value
 echo "preamp_noise_uv = $&preamp_noise_uv"
 .endc
 .end

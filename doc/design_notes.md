@@ -45,4 +45,6 @@ The unit transconductor gives 0.39 mS at typical, 0.34 mS at slow_hot and 0.45 m
 - **Lead too weak.** With an 86 fF lead capacitor, the two G_mff gates (about 40 fF) formed a capacitive divider with it, and th_lead gave only 10 degrees of lead at 100 MHz. We raised the capacitor to 123 fF, three times the gate load, with an 8.4 kohm leg for a zero at 154 MHz.
 - **Sources at X out of saturation.** At 0.2 V of VDS the PMOS sources at X had a VDSAT of 0.197 V and an output conductance of 1.05 mS against 4.3 mS of cascode gm, so a fifth of the error current was lost in them. The loop crossed at 106 MHz instead of about 150 MHz. We moved X to VDD - 0.3 V, where the conductance is 0.42 mS and the crossover 126 MHz with the ideal integrator. The headroom of the G_mff pair still holds at fast_cold.
 - **S reference high.** The PMOS mirrors of th_bias deliver 54 uA for 50 uA, so vscm came out at 0.33 V and the op-amp's PMOS tail had 0.14 V left at slow_cold. The resistor is now 5.4 kohm (0.29 V typical, 0.30 V slow_cold).
-- **Series switches set the distortion.** The input short of the second plan review puts a CMOS switch in series with each divider input. At 8/0.13 um (NMOS) and 16/0.13 um (PMOS) it carried the 50 uA divider current with a strongly signal-dependent resistance, and the divider path alone had a third-order term of 0.27 /V2 (HD3 near -47 dBc). The feedback copy cancelled it for G_mfb, but the lead network had no switch, and the 50 ohm source turned the switch's even-order term into common-mode movement at the pins. With an ideal integrator the whole loop gave -60.7 dBc of HD3 and a static fit gave -55.5 dBc. We put the same switches, held on, into th_lead, made its legs add up to those of th_shift, and tripled the switch width. The static fit moved to -73 dBc and the tone (ideal integrator) to -79.4 dBc.
+- **Series switches set the distortion.** The input short first put a CMOS switch in series with each divider input, so the pins could be opened during calibration. The switch carried the 50 uA divider current through a resistance that moves with the signal and, worse, with the common mode. With an ideal integrator the loop gave -60.7 dBc of HD3 at typical. Copying the switch into the feedback and lead paths and tripling its width brought it to -79 dBc, but only while the input and output common modes agreed. A 10 mV difference (the real op-amp's output sits at 0.59 V) gave -62.8 dBc, and a sweep of th_shift alone showed HD3 of -47 to -66 dBc over VDD/2 +-50 mV. We moved the switches to the gate side of the dividers, where no DC current flows. The divider is now linear to the precision of the simulator, and the loop with the first op-amp gives -81.4 dBc at typical. The cost is that the input divider's mismatch is no longer inside the calibration (see R10 in the review table). Its tap-to-tap spread is 0.35 mV sigma (12 seeds, `scripts/ngrun.py --seed`), about 0.7 mV sigma at the output.
+- **S common mode pulled low.** The fixed sinks at S took 0.43 mA, more than the 0.41 mA that the cascodes carry once the tails run above 125 uA, so the S CMFB ran out of range and S sat at 0.24 V against 0.29 V. The fixed sinks now take 0.26 mA and the CMFB sinks span 0 to 0.3 mA (150 uA nominal), which covers the spread of the X sources against the tails.
+- **Hold at time zero.** With the clock starting low, the operating point was solved in hold, where VG has no DC path. ngspice put VG at 0.76 V and the outputs at the rail, and the loop took 300 ns to recover. Every transient bench now starts in track (the clock source starts high and falls at 12.5 ns, so the phases are unchanged).
