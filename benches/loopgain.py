@@ -29,20 +29,25 @@ def loop_gain(voltage_run, current_run):
 
 
 def margin(frequency, gain):
-    """Phase margin at each downward unity crossing; the worst one counts."""
+    """Phase margin at each downward unity crossing; the worst one counts.
+
+    The phase at a crossing is taken in (-360, 0] degrees. A common-mode loop can
+    lead by more than 90 degrees at low frequency, so no unwrapping from there.
+    """
     magnitude = np.abs(gain)
     if magnitude[0] <= 1:
         raise MeasureError(f"loop gain is {magnitude[0]:.3g} at {frequency[0]:.3g} Hz, below one already")
-    phase = np.unwrap(np.angle(gain))
-    phase -= 2 * math.pi * round(phase[0] / (2 * math.pi))
     crossings = []
     for index in range(len(frequency) - 1):
         if magnitude[index] > 1 >= magnitude[index + 1]:
             low, high = math.log(magnitude[index]), math.log(magnitude[index + 1])
             share = low / (low - high)
             crossing = math.exp(math.log(frequency[index]) + share * math.log(frequency[index + 1] / frequency[index]))
-            angle = phase[index] + share * (phase[index + 1] - phase[index])
-            crossings.append((180 + math.degrees(angle), crossing))
+            first = np.angle(gain[index])
+            step = np.angle(gain[index + 1] / gain[index])
+            angle = math.degrees(first + share * step)
+            angle = -((-angle) % 360.0)
+            crossings.append((180 + angle, crossing))
     if not crossings:
         raise MeasureError(f"loop gain stays above one up to {frequency[-1]:.3g} Hz")
     return min(crossings)

@@ -43,10 +43,10 @@ def main(argv=None):
     parser.add_argument("--file", default="calibration.txt")
     parser.add_argument("--period", type=float, default=25e-9)
     parser.add_argument("--late", type=float, default=24e-9, help="read point in each period, late in hold (s)")
-    parser.add_argument("--before", type=float, default=200e-9, help="first period averaged before release (s)")
-    parser.add_argument("--after", type=float, default=1900e-9, help="first period averaged after calibration (s)")
+    parser.add_argument("--before", type=float, default=100e-9, help="first period averaged before release (s)")
+    parser.add_argument("--after", type=float, default=1725e-9, help="first period averaged after calibration (s)")
     parser.add_argument("--samples-before", type=int, default=4)
-    parser.add_argument("--samples-after", type=int, default=16, help="whole periods of the tone")
+    parser.add_argument("--samples-after", type=int, default=8, help="one period of the tone")
     args = parser.parse_args(argv)
     try:
         table = read_table(run_file(args.file), VECTORS)

@@ -3,7 +3,7 @@ Banhold offset before and after calibration, controller in d_cosim, tone at the 
 .include $ROOT/spice/th_open.sp
 .model th_cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/th_cal.vvp"] delay=300p
 
-.param period=25n release=300n
+.param period=25n release=200n
 
 * SUPPLY, BIAS, CLOCK AND RESET
 Vdd vdd 0 {vdd}
@@ -32,7 +32,7 @@ Ccal cal_done 0 5f
 .save v(voutp) v(voutn) v(rst_n) v(cal_done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 
 .control
-tran 100p 2300n 0 100p
+tran 100p 1950n 0 400p
 linearize v(voutp) v(voutn) v(rst_n) v(cal_done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 let vout = v(voutp) - v(voutn)
 let reset = v(rst_n)

@@ -1,5 +1,6 @@
 Banhold settling, 0.5 V differential input step at the start of a track phase
 .include $ROOT/spice/th_top.sp
+.include $ROOT/spice/th_open.sp
 
 .param period=25n step=100n
 
@@ -25,16 +26,16 @@ Clp voutp 0 0.5p
 Cln voutn 0 0.5p
 
 .options method=gear reltol=1e-4
-.save v(voutp) v(voutn) v(xdut.xopen.xcore.xsteer.trk) v(xdut.xopen.xcore.xsteer.hld) v(xdut.xopen.xcore.xsteer.sp) v(xdut.xopen.xcore.xsteer.sn)
+.save v(voutp) v(voutn) v(xdut.xopen.xcore.xsteer.trk) v(xdut.xopen.xcore.xsteer.hld) v(xdut.sp) v(xdut.sn)
 
 .control
 tran 5p 190n 95n 20p
-linearize v(voutp) v(voutn) v(xdut.xopen.xcore.xsteer.trk) v(xdut.xopen.xcore.xsteer.hld) v(xdut.xopen.xcore.xsteer.sp) v(xdut.xopen.xcore.xsteer.sn)
+linearize v(voutp) v(voutn) v(xdut.xopen.xcore.xsteer.trk) v(xdut.xopen.xcore.xsteer.hld) v(xdut.sp) v(xdut.sn)
 let vout = v(voutp) - v(voutn)
 let trk = v(xdut.xopen.xcore.xsteer.trk)
 let hld = v(xdut.xopen.xcore.xsteer.hld)
-let sp = v(xdut.xopen.xcore.xsteer.sp)
-let sn = v(xdut.xopen.xcore.xsteer.sn)
+let sp = v(xdut.sp)
+let sn = v(xdut.sn)
 set wr_singlescale
 set wr_vecnames
 wrdata settle.txt vout trk hld sp sn

@@ -17,7 +17,7 @@ Xhi hi vdd 0 sg13g2_tiehi
 Xlo lo vdd 0 sg13g2_tielo
 Xcmpload cmp_load cmp_q vdd 0 sg13g2_buf_1
 
-Xdut vinp vinn voutp voutn fbp fbn chp chn acmo acmi scmo scmi clk ibias lo lo lo cmp_q hi lo lo lo lo lo vdd 0 th_open
+Xdut vinp vinn voutp voutn fbp fbn chp chn acmo acmi sp sn ssp ssn clk ibias lo lo lo cmp_q hi lo lo lo lo lo vdd 0 th_open
 Clp voutp 0 0.5p
 Cln voutn 0 0.5p
 
@@ -34,8 +34,10 @@ Ichp 0 chp dc 0 ac 0
 Ichn 0 chn dc 0 ac 0
 Vacm acmo acmi dc 0 ac 0
 Iacm 0 acmi dc 0 ac 0
-Vscm scmo scmi dc 0 ac 0
-Iscm 0 scmi dc 0 ac 0
+Vssp sp ssp dc 0 ac 0
+Vssn sn ssn dc 0 ac 0
+Issp 0 ssp dc 0 ac 0
+Issn 0 ssn dc 0 ac 0
 
 * X admittance probe
 Ixp 0 xdut.xp dc 0 ac 0
@@ -85,20 +87,24 @@ let yd = v(acmo)
 let izd = i(vacm)
 wrdata cmfb_amp_track_i.txt xd yd izd
 alter @iacm[acmag] = 0
-alter @vscm[acmag] = 1
+alter @vssp[acmag] = 0.5
+alter @vssn[acmag] = 0.5
 ac dec 20 10k 10g
-let xd = v(scmi)
-let yd = v(scmo)
-let izd = i(vscm)
+let xd = (v(ssp) + v(ssn)) / 2
+let yd = (v(sp) + v(sn)) / 2
+let izd = i(vssp) + i(vssn)
 wrdata cmfb_steer_track_v.txt xd yd izd
-alter @vscm[acmag] = 0
-alter @iscm[acmag] = 1
+alter @vssp[acmag] = 0
+alter @vssn[acmag] = 0
+alter @issp[acmag] = 0.5
+alter @issn[acmag] = 0.5
 ac dec 20 10k 10g
-let xd = v(scmi)
-let yd = v(scmo)
-let izd = i(vscm)
+let xd = (v(ssp) + v(ssn)) / 2
+let yd = (v(sp) + v(sn)) / 2
+let izd = i(vssp) + i(vssn)
 wrdata cmfb_steer_track_i.txt xd yd izd
-alter @iscm[acmag] = 0
+alter @issp[acmag] = 0
+alter @issn[acmag] = 0
 alter @ixp[acmag] = 0.5
 alter @ixn[acmag] = 0.5
 alter @ixn[acphase] = 180
@@ -144,19 +150,23 @@ let yd = v(acmo)
 let izd = i(vacm)
 wrdata cmfb_amp_hold_i.txt xd yd izd
 alter @iacm[acmag] = 0
-alter @vscm[acmag] = 1
+alter @vssp[acmag] = 0.5
+alter @vssn[acmag] = 0.5
 ac dec 20 10k 10g
-let xd = v(scmi)
-let yd = v(scmo)
-let izd = i(vscm)
+let xd = (v(ssp) + v(ssn)) / 2
+let yd = (v(sp) + v(sn)) / 2
+let izd = i(vssp) + i(vssn)
 wrdata cmfb_steer_hold_v.txt xd yd izd
-alter @vscm[acmag] = 0
-alter @iscm[acmag] = 1
+alter @vssp[acmag] = 0
+alter @vssn[acmag] = 0
+alter @issp[acmag] = 0.5
+alter @issn[acmag] = 0.5
 ac dec 20 10k 10g
-let xd = v(scmi)
-let yd = v(scmo)
-let izd = i(vscm)
+let xd = (v(ssp) + v(ssn)) / 2
+let yd = (v(sp) + v(sn)) / 2
+let izd = i(vssp) + i(vssn)
 wrdata cmfb_steer_hold_i.txt xd yd izd
-alter @iscm[acmag] = 0
+alter @issp[acmag] = 0
+alter @issn[acmag] = 0
 .endc
 .end

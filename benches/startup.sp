@@ -26,15 +26,15 @@ Clp voutp 0 0.5p
 Cln voutn 0 0.5p
 
 .options method=gear reltol=1e-4
-.save v(voutp) v(voutn) v(xdut.xopen.vcm) v(xdut.xopen.vscm) v(xdut.xopen.xcore.xsteer.sp) v(xdut.xopen.xcore.xsteer.sn)
+.save v(voutp) v(voutn) v(xdut.xopen.vcm) v(xdut.xopen.vscm) v(xdut.sp) v(xdut.sn)
 + v(xdut.xopen.xcore.vgp) v(xdut.xopen.xcore.vgn)
 
 .control
 tran 10p 3001n 2950n 200p uic
-linearize v(voutp) v(voutn) v(xdut.xopen.vcm) v(xdut.xopen.vscm) v(xdut.xopen.xcore.xsteer.sp) v(xdut.xopen.xcore.xsteer.sn) v(xdut.xopen.xcore.vgp) v(xdut.xopen.xcore.vgn)
+linearize v(voutp) v(voutn) v(xdut.xopen.vcm) v(xdut.xopen.vscm) v(xdut.sp) v(xdut.sn) v(xdut.xopen.xcore.vgp) v(xdut.xopen.xcore.vgn)
 let vout_cm = (v(voutp) + v(voutn)) / 2
 let vout_ref = v(xdut.xopen.vcm)
-let s_cm = (v(xdut.xopen.xcore.xsteer.sp) + v(xdut.xopen.xcore.xsteer.sn)) / 2
+let s_cm = (v(xdut.sp) + v(xdut.sn)) / 2
 let vg_cm = (v(xdut.xopen.xcore.vgp) + v(xdut.xopen.xcore.vgn)) / 2
 let s_ref = v(xdut.xopen.vscm)
 set wr_singlescale

@@ -1,4 +1,4 @@
-.subckt th_bias ibias ibamp ibx ibcg ibs idac vcm vscm vdd vss
+.subckt th_bias ibias ibamp ibx ibcg idac vcm vscm vdd vss
 
 * INPUT DIODE
 * ibias is also the gate line of every transconductor tail, at the same density.
@@ -12,7 +12,6 @@ XM4 bp ibias vss vss sg13_lv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd
 * PMOS OUTPUTS
 XM5 bp bp vdd vdd sg13_lv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; 1.25 uA/sq
 XM6 ibamp bp vdd vdd sg13_lv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; 50 uA to the op-amp
-XM7 ibs bp vdd vdd sg13_lv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; 50 uA to the S sinks
 XM8 vscm bp vdd vdd sg13_lv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; 50 uA into XR3
 XM9 ota_tail bp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; 20 uA
 

@@ -1,8 +1,8 @@
-.subckt th_open vinp vinn voutp voutn fbp fbn chp chn acmo acmi scmo scmi clk ibias cal cmp_clk cmp_swap cmp_q
+.subckt th_open vinp vinn voutp voutn fbp fbn chp chn acmo acmi sp sn ssp ssn clk ibias cal cmp_clk cmp_swap cmp_q
 + trim5 trim4 trim3 trim2 trim1 trim0 vdd vss
 
 * BIAS
-Xbias ibias ibamp ibx ibcg ibs idac vcm vscm vdd vss th_bias
+Xbias ibias ibamp ibx ibcg idac vcm vscm vdd vss th_bias
 
 * INPUT PATH, G_MIN
 Xshift vinp vinn minp minn cal vdd vss th_shift
@@ -21,7 +21,7 @@ Xmff1 mffp mffn xn xp ibias vss th_gm
 Xmff2 mffp mffn xn xp ibias vss th_gm
 
 * CORE
-Xcore xp xn voutp voutn fbp fbn chp chn acmo acmi scmo scmi mfbp mfbn mffp mffn clk vscm vcm ibamp ibx ibcg ibs
+Xcore xp xn voutp voutn fbp fbn chp chn acmo acmi sp sn ssp ssn mfbp mfbn mffp mffn clk vscm vcm ibamp ibx ibcg
 + vdd vss th_core
 
 * TRIM

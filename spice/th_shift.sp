@@ -1,10 +1,12 @@
 .subckt th_shift inp inn outp outn cal vdd vss
 
 * DIVIDERS TOWARD VDD
-XR1 inp tapp vss rppd w=2u l=45u b=0 ; 5.9 kohm leg, ratio 0.5, tap at 3 kohm
-XR2 tapp vdd vss rppd w=2u l=45u b=0
-XR3 inn tapn vss rppd w=2u l=45u b=0
-XR4 tapn vdd vss rppd w=2u l=45u b=0
+XR1 inp tapp vss rppd w=8u l=180u b=0 ; 5.9 kohm leg, ratio 0.5, 1440 um2 so the taps match to 0.1 mV
+XR2 tapp vdd vss rppd w=8u l=180u b=0
+XR3 inn tapn vss rppd w=8u l=180u b=0
+XR4 tapn vdd vss rppd w=8u l=180u b=0
+XC1 inp tapp cap_cmim w=12.5u l=12.5u ; 236 fF, equal to the tap's own load, so the divider stays flat to 1 GHz
+XC2 inn tapn cap_cmim w=12.5u l=12.5u
 
 * CALIBRATION CONTROL
 XM1 cal_b cal vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -1,4 +1,4 @@
-.subckt th_steer xp xn vgp vgn clk vscm scmo scmi ibx ibcg ibs vdd vss
+.subckt th_steer xp xn vgp vgn clk vscm sp sn ssp ssn ibx ibcg vdd vss
 
 * X SOURCE REFERENCE
 * The reference source sees the same VDS as the sources at X, through a scaled copy
@@ -20,25 +20,39 @@ XM5 xn ibx vdd vdd sg13_lv_pmos w=900u l=0.75u ng=60 as=175.5p ad=171p ps=953.4u
 XM6 sp ibcg xp vdd sg13_lv_pmos w=40u l=0.13u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; 0.5 mA at 1.6 uA/sq, gm near 6 mS for the X pole
 XM7 sn ibcg xn vdd sg13_lv_pmos w=40u l=0.13u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 
-* FIXED SINKS AT S
-XM8 ibs ibs vss vss sg13_lv_nmos w=25u l=2u ng=2 as=8.5p ad=4.75p ps=51.36u pd=25.76u ; 54 uA reference
-XM9 sp ibs vss vss sg13_lv_nmos w=120u l=2u ng=8 as=27.3p ad=22.8p ps=153.6u pd=123u ; 0.26 mA, below the lowest cascode current, 240 um2 for offset
+* MAIN SINKS AT S
+XM9 sp ibs vss vss sg13_lv_nmos w=120u l=2u ng=8 as=27.3p ad=22.8p ps=153.6u pd=123u ; 0.26 mA, 240 um2 for offset, its gate integrates
 XM10 sn ibs vss vss sg13_lv_nmos w=120u l=2u ng=8 as=27.3p ad=22.8p ps=153.6u pd=123u
 
 * S COMMON-MODE LOOP
 * Two PMOS pairs compare each S with vscm. The vscm halves feed the diode that
-* drives the trim sinks, so a high S draws more current. The diode (scmo) and the
-* sink gates (scmi) are joined outside, where the loop can be opened.
-XM11 ta ibx vdd vdd sg13_lv_pmos w=28u l=0.75u ng=2 as=9.52p ad=5.32p ps=57.36u pd=28.76u ; 50 uA tail
+* drives the trim sinks, so a high S draws more current. The S nodes (sp, sn)
+* and the sensing gates (ssp, ssn) are joined outside, where the loop can be
+* opened.
+XM11 ta ibx vdd vdd sg13_lv_pmos w=28u l=0.75u ng=2 as=9.52p ad=5.32p ps=57.36u pd=28.76u ; 53 uA tail
 XM12 tb ibx vdd vdd sg13_lv_pmos w=28u l=0.75u ng=2 as=9.52p ad=5.32p ps=57.36u pd=28.76u
-XM13 da sp ta vdd sg13_lv_pmos w=20u l=0.25u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; weak inversion for gain at a 0.3 V gate
+XM13 da ssp ta vdd sg13_lv_pmos w=20u l=0.25u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; weak inversion for gain at a 0.3 V gate
 XM14 scmo vscm ta vdd sg13_lv_pmos w=20u l=0.25u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-XM15 da sn tb vdd sg13_lv_pmos w=20u l=0.25u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+XM15 da ssn tb vdd sg13_lv_pmos w=20u l=0.25u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 XM16 scmo vscm tb vdd sg13_lv_pmos w=20u l=0.25u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 XM17 da da vss vss sg13_lv_nmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; balances the other branch
-XM18 scmo scmo vss vss sg13_lv_nmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; 50 uA nominal
-XM19 sp scmi vss vss sg13_lv_nmos w=15u l=0.5u as=5.1p ad=5.1p ps=30.68u pd=30.68u ; 150 uA nominal, 0 to 300 uA covers the source error
-XM20 sn scmi vss vss sg13_lv_nmos w=15u l=0.5u as=5.1p ad=5.1p ps=30.68u pd=30.68u
+XM18 scmo scmo vss vss sg13_lv_nmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; 53 uA at balance
+XM19 sp scmo vss vss sg13_lv_nmos w=15u l=0.5u as=5.1p ad=5.1p ps=30.68u pd=30.68u ; 160 uA at balance, 0 to 320 uA
+XM20 sn scmo vss vss sg13_lv_nmos w=15u l=0.5u as=5.1p ad=5.1p ps=30.68u pd=30.68u
+
+* slow path
+* The main sink gate integrates the difference between the two diode currents, so
+* the pairs end balanced and S sits at vscm whatever the spread of the X sources
+* against the tails. Both currents pass through the same kind of mirrors to keep
+* their drain voltages alike.
+XM52 pa scmo vss vss sg13_lv_nmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XM53 pa pa vdd vdd sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XM54 ibs pa vdd vdd sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XM55 pb da vss vss sg13_lv_nmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XM56 pb pb vdd vdd sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XM57 nb pb vdd vdd sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XM58 nb nb vss vss sg13_lv_nmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XM59 ibs nb vss vss sg13_lv_nmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
 * STEERING SWITCHES
 * The dump node is shared, so the differential error circulates in hold. Its

@@ -5,8 +5,8 @@ th_amp loop gain, differential and common mode, track and hold input loads
 
 * FIXTURE
 * C_H from each output to the opposite input, switch and wiring load at the inputs, ADC and
-* lead network at the outputs, feedback dividers to VDD. 10 Mohm sets the input common mode
-* and leaves the loop untouched above 20 kHz.
+* lead network at the outputs, feedback dividers to VDD. The 10 Mohm that sets the input
+* common mode leaves a corner near 10 kHz, far below every crossover.
 .subckt fixture inp inn outp outn vload cin=0.5p
 XCHp outp inn cap_cmim w={chside} l={chside}
 XCHn outn inp cap_cmim w={chside} l={chside}
@@ -35,7 +35,7 @@ Vload vload 0 {vdd}
 * DIFFERENTIAL LOOP, TRACK LOAD
 * Tian injection at the outputs: antisymmetric sources excite the differential loop alone.
 Xst vdd_t vcm_t ib_t supply
-Xt inp_t inn_t ap_t an_t vcm_t ib_t vdd_t 0 th_amp
+Xt inp_t inn_t ap_t an_t vcm_t ib_t acm_t acm_t vdd_t 0 th_amp
 Vvp_t bp_t ap_t dc 0 ac 0.5
 Vvn_t bn_t an_t dc 0 ac 0.5 180
 Iip_t 0 bp_t dc 0 ac 0
@@ -44,35 +44,34 @@ Xft inp_t inn_t bp_t bn_t vload fixture cin={cin_track}
 
 * DIFFERENTIAL LOOP, HOLD LOAD
 Xsh vdd_h vcm_h ib_h supply
-Xh inp_h inn_h ap_h an_h vcm_h ib_h vdd_h 0 th_amp
+Xh inp_h inn_h ap_h an_h vcm_h ib_h acm_h acm_h vdd_h 0 th_amp
 Vvp_h bp_h ap_h dc 0 ac 0.5
 Vvn_h bn_h an_h dc 0 ac 0.5 180
 Iip_h 0 bp_h dc 0 ac 0
 Iin_h 0 bn_h dc 0 ac 0 180
 Xfh inp_h inn_h bp_h bn_h vload fixture cin={cin_hold}
 
-* COMMON-MODE LOOP, TRACK AND HOLD LOADS
-* Broken between the output-stage drains and the outputs, where the CMFB path and the
-* common-mode path through C_H both pass. Symmetric sources excite the common mode alone.
+* CMFB LOOP, TRACK AND HOLD LOADS
+* Broken between acmo and acmi, series source on the driving side, shunt source into acmi.
+* With the CMFB open, the common-mode path through C_H, the inputs and the tail is a positive
+* loop of gain above one, so this loop gain leads by 90 to 180 degrees up to about 20 MHz.
+* The margin is read from the principal phase at the last unity crossing. A phase unwrapped
+* from low frequency comes out 360 degrees high.
 Xsct vdd_ct vcm_ct ib_ct supply
-Xct inp_ct inn_ct op_ct on_ct vcm_ct ib_ct vdd_ct 0 dp_ct dn_ct th_amp_split
-Vcp_ct op_ct dp_ct dc 0 ac 0.5
-Vcn_ct on_ct dn_ct dc 0 ac 0.5
-Icp_ct 0 op_ct dc 0 ac 0
-Icn_ct 0 on_ct dc 0 ac 0
+Xct inp_ct inn_ct op_ct on_ct vcm_ct ib_ct acmo_ct acmi_ct vdd_ct 0 th_amp
+Vc_ct acmo_ct acmi_ct dc 0 ac 1
+Ic_ct 0 acmi_ct dc 0 ac 0
 Xfct inp_ct inn_ct op_ct on_ct vload fixture cin={cin_track}
 
 Xsch vdd_ch vcm_ch ib_ch supply
-Xch inp_ch inn_ch op_ch on_ch vcm_ch ib_ch vdd_ch 0 dp_ch dn_ch th_amp_split
-Vcp_ch op_ch dp_ch dc 0 ac 0.5
-Vcn_ch on_ch dn_ch dc 0 ac 0.5
-Icp_ch 0 op_ch dc 0 ac 0
-Icn_ch 0 on_ch dc 0 ac 0
+Xch inp_ch inn_ch op_ch on_ch vcm_ch ib_ch acmo_ch acmi_ch vdd_ch 0 th_amp
+Vc_ch acmo_ch acmi_ch dc 0 ac 1
+Ic_ch 0 acmi_ch dc 0 ac 0
 Xfch inp_ch inn_ch op_ch on_ch vload fixture cin={cin_hold}
 
 * OPEN-LOOP GAIN AND INPUT CAPACITANCE
 Xso vdd_o vcm_o ib_o supply
-Xo inp_o inn_o op_o on_o vcm_o ib_o vdd_o 0 th_amp
+Xo inp_o inn_o op_o on_o vcm_o ib_o acm_o acm_o vdd_o 0 th_amp
 Vip_o inp_o 0 dc {vgcm} ac 0.5
 Vin_o inn_o 0 dc {vgcm} ac 0.5 180
 CLp_o op_o 0 {cout}
@@ -84,43 +83,42 @@ RLn_o on_o vload {rload}
 op
 let idd_ma = -1000*i(v.xst.vdd)
 let cm_error_mv = 1000*((v(ap_t)+v(an_t))/2-v(vcm_t))
-print idd_ma cm_error_mv
+echo "idd_ma = $&idd_ma"
+echo "cm_error_mv = $&cm_error_mv"
 
 * run 1: voltage injection
 ac dec 40 1e3 1e11
 let tv_t = -(v(ap_t)-v(an_t))/(v(bp_t)-v(bn_t))
 let tv_h = -(v(ap_h)-v(an_h))/(v(bp_h)-v(bn_h))
-let tv_ct = -(v(dp_ct)+v(dn_ct))/(v(op_ct)+v(on_ct))
-let tv_ch = -(v(dp_ch)+v(dn_ch))/(v(op_ch)+v(on_ch))
+let tv_ct = -v(acmo_ct)/v(acmi_ct)
+let tv_ch = -v(acmo_ch)/v(acmi_ch)
 let aol = mag(v(op_o)-v(on_o))
 let cin_amp = -imag(i(vip_o))/(2*pi*frequency)/0.5
 meas ac aol_1k find aol at=1e3
 meas ac cin_amp_f find cin_amp at=500e6
 let dc_gain_db = db(aol_1k)
 let cin_ff = 1e15*cin_amp_f
+echo "dc_gain_db = $&dc_gain_db"
+echo "cin_ff = $&cin_ff"
 
 * run 2: current injection
 alter vvp_t acmag=0
 alter vvn_t acmag=0
 alter vvp_h acmag=0
 alter vvn_h acmag=0
-alter vcp_ct acmag=0
-alter vcn_ct acmag=0
-alter vcp_ch acmag=0
-alter vcn_ch acmag=0
+alter vc_ct acmag=0
+alter vc_ch acmag=0
 alter iip_t acmag=0.5
 alter iin_t acmag=0.5
 alter iip_h acmag=0.5
 alter iin_h acmag=0.5
-alter icp_ct acmag=0.5
-alter icn_ct acmag=0.5
-alter icp_ch acmag=0.5
-alter icn_ch acmag=0.5
+alter ic_ct acmag=1
+alter ic_ch acmag=1
 ac dec 40 1e3 1e11
 let ir_t = i(vvp_t)-i(vvn_t)
 let ir_h = i(vvp_h)-i(vvn_h)
-let ir_ct = i(vcp_ct)+i(vcn_ct)
-let ir_ch = i(vcp_ch)+i(vcn_ch)
+let ir_ct = -i(vc_ct)
+let ir_ch = -i(vc_ch)
 let ti_t = ir_t/(1-ir_t)
 let ti_h = ir_h/(1-ir_h)
 let ti_ct = ir_ct/(1-ir_ct)
@@ -184,9 +182,5 @@ echo "pm_cmfb_track_deg = $&pm_cm_track"
 echo "pm_cmfb_hold_deg = $&pm_cm_hold"
 echo "pm_cmfb_deg = $&pm_cmfb_deg"
 echo "ugf_cmfb_mhz = $&ugf_cmfb_mhz"
-echo "dc_gain_db = $&dc_gain_db"
-echo "cin_ff = $&cin_ff"
-echo "idd_ma = $&idd_ma"
-echo "cm_error_mv = $&cm_error_mv"
 .endc
 .end

@@ -48,3 +48,60 @@ The unit transconductor gives 0.39 mS at typical, 0.34 mS at slow_hot and 0.45 m
 - **Series switches set the distortion.** The input short first put a CMOS switch in series with each divider input, so the pins could be opened during calibration. The switch carried the 50 uA divider current through a resistance that moves with the signal and, worse, with the common mode. With an ideal integrator the loop gave -60.7 dBc of HD3 at typical. Copying the switch into the feedback and lead paths and tripling its width brought it to -79 dBc, but only while the input and output common modes agreed. A 10 mV difference (the real op-amp's output sits at 0.59 V) gave -62.8 dBc, and a sweep of th_shift alone showed HD3 of -47 to -66 dBc over VDD/2 +-50 mV. We moved the switches to the gate side of the dividers, where no DC current flows. The divider is now linear to the precision of the simulator, and the loop with the first op-amp gives -81.4 dBc at typical. The cost is that the input divider's mismatch is no longer inside the calibration (see R10 in the review table). Its tap-to-tap spread is 0.35 mV sigma (12 seeds, `scripts/ngrun.py --seed`), about 0.7 mV sigma at the output.
 - **S common mode pulled low.** The fixed sinks at S took 0.43 mA, more than the 0.41 mA that the cascodes carry once the tails run above 125 uA, so the S CMFB ran out of range and S sat at 0.24 V against 0.29 V. The fixed sinks now take 0.26 mA and the CMFB sinks span 0 to 0.3 mA (150 uA nominal), which covers the spread of the X sources against the tails.
 - **Hold at time zero.** With the clock starting low, the operating point was solved in hold, where VG has no DC path. ngspice put VG at 0.76 V and the outputs at the rail, and the loop took 300 ns to recover. Every transient bench now starts in track (the clock source starts high and falls at 12.5 ns, so the phases are unchanged).
+- **S loop left a DC error.** Even with the range fixed, the S CMFB is a proportional loop, and S sat 10 mV above vscm at typical and 23 mV at slow_hot, against 20 mV for the start-up row. A higher proportional gain would have pushed the crossover past 1 GHz. The main sinks' gate line is now an integrator, fed by the difference of the two diode currents of the S pairs through like mirrors, so the pairs end balanced. S now sits 4 mV below vscm at every corner, and the loop keeps 58 to 65 degrees. The loop break moved to the sensing gates, so that both paths are opened.
+
+## Op-amp (th_amp)
+
+A PMOS pair (64/0.24 um) on a PMOS tail drives cascoded NMOS loads. A small cross-coupled NMOS pair with its own tail cancels part of the first-stage conductance for about 4 dB more gain. The second stage is NMOS at L = 0.13 um with PMOS sources, compensated by a Miller capacitor and a nulling resistor. The CMFB senses the outputs through rppd and cmim and drives a correction current into the tail node. Its sense-side load is a mirror at DC and a diode above 3 MHz, so it has no DC offset and no slow pole near its crossover.
+
+| Corner | Current | DC gain | Loop unity gain, track / hold fixture | Output CM error |
+|---|---|---|---|---|
+| typical | 1.92 mA | 54.0 dB | 600 / 761 MHz | 1.3 mV |
+| slow_hot | 1.80 mA | 51.4 dB | 511 / 647 MHz | 6.3 mV |
+| slow_cold | 1.70 mA | 55.1 dB | 714 / 913 MHz | 6.9 mV |
+| fast_cold | 2.07 mA | 55.7 dB | 695 / 879 MHz | -1.1 mV |
+
+These come from `benches/blocks/amp_loop.sp` and `amp_step.sp` in a fixture with 0.5 pF on VG in track and 0.25 pF in hold (schematic). The unity gain at slow_hot misses the 560 MHz budget. The track loop of the whole circuit still keeps 69 degrees there, so we let it stand.
+
+- **Hold margin in the real circuit.** In hold, VG in the whole circuit carries far less than the 0.25 pF of the fixture, so the amplifier's own loop crossed near 1.4 GHz with 51 degrees at slow_cold and 52 at fast_cold. The nulling resistor went from 3.27 to 2.7 um of rppd (about 770 ohm), which gives 59 to 72 degrees over the corners.
+- **Tail bias moved with the output.** With one bias diode for the tail and the output sources, the drain overlap of the output sources moved the tail with the output common mode, a positive loop worth 3 to 4 degrees of CMFB margin. The tail now has its own diode, bypassed.
+
+## Comparator (th_cmp)
+
+NMOS swap switches (2.5/0.35 um) feed a pseudo-differential preamp (NMOS pair 10/0.5 um on one rppd foot with an enable switch, loads of PMOS diodes with a cross-coupled PMOS pair for a gain of 3 to 3.8), which feeds the StrongARM and its NOR latch. With en low the preamp draws nothing and both switch pairs are off, so the outputs see 4.5 fF.
+
+| Figure (seeds 1 to 8) | typical | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|
+| swap residual, sigma / worst (mV) | 0.013 / 0.022 | 0.019 / 0.037 | 0.037 / 0.066 | 0.004 / 0.007 |
+| one-state offset, sigma / worst (mV) | 4.37 / 9.09 | 4.50 / 9.27 | 3.66 / 7.76 | 4.30 / 9.02 |
+| delay at 0.5 mV, worst (ns) | 0.62 | 1.10 | 1.33 | 0.37 |
+| preamp current with en high (uA) | 47 to 52 | 34 to 40 | 24 to 26 | 64 to 67 |
+
+These are schematic figures from `benches/blocks/cmp_decide.sp` and `cmp_kick.sp`. The comparator misses two figures of its own budget, neither of them a row: the one-state offset is 11 to 13.5 mV at 3 sigma against 10 mV, and the input noise is about 0.36 to 0.57 mV rms against 0.3 mV (the preamp's .noise plus a hand estimate for the StrongARM). Both searches still stay inside the DAC range, and the swap cancels everything after the switches.
+
+- **Switch mismatch survived the swap.** The first cut had the StrongARM right behind NMOS swap switches. When the strobe rose, the input pair's channel charge pulled both gates down 150 to 180 mV, and they recovered through switches that are barely on at mid-supply. The switches' mismatch turned that into a differential error ahead of the swap, which the two searches cannot cancel (residual sigma 4.5 mV at typical, 8.1 mV at slow_cold). Wider switches, a weaker tail, kick-cancelling capacitors and CMOS switches each failed. The preamp now keeps the kick off the switches, and its own offset lies after the swap.
+- **Preamp current set by VGS alone.** With its gates at VDD/2 and sources at ground, the preamp drew 134 to 414 uA and its outputs fell to 0.13 V. One rppd foot resistor under both sources now sets the current (25 to 66 uA) and leaves the differential gain alone.
+- **Low preamp gain.** Diode loads at the density that keeps the outputs near 0.5 V at slow_cold gave a gain of 1.3. A cross-coupled PMOS pair at a third of the diode width raised it to 3 to 3.8.
+- **Swapped inverter.** An early cut drew 16.7 mA because the swap inverter's PMOS had its pins out of order, with the body on vss.
+
+## Trim DAC (th_dac)
+
+Each unit is 0.5/8 um, self-cascoded by 1/4 um, so the unit current is iref/25 (0.4 uA). Bit k steers 2^k units to xp when high, through 1/0.5 um NMOS switches, with its own inverters for the complements.
+
+| Figure | typical | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|
+| step (uA differential, 0.8 planned) | 0.816 | 0.804 | 0.802 | 0.828 |
+| DNL (LSB) | 0.20 | 0.26 | 0.22 | 0.16 |
+| capacitance on X (fF) | 6.9 | 7.4 | 6.9 | 6.6 |
+
+Schematic figures from `benches/blocks/dac_sweep.sp` with iref at 10 uA. With seeds 1 to 8 it stays monotonic, with DNL at most 0.33 LSB.
+
+- **Full scale high.** A plain mirror gave +4.3 % of full scale at typical and +7.6 % at fast_cold, because the reference diode sits at 0.36 to 0.45 V while the sink drains sit at 0.46 to 0.94 V. The self-cascoded units bring it to +2.0 % and +3.6 %.
+
+## Calibration controller (th_cal)
+
+The controller runs the plan's sequence in 58 cycles (1427.9 ns from reset release at typical in `benches/blocks/cal_cosim.sp`, with the RTL in d_cosim and kit cells at the boundary against a behavioural stand-in). Its reset release is synchronised by two flops inside the 8 settle cycles. The comparator strobe is a window from the kit's cells (a NOR of the clock and the clock through seven sg13g2_dlygate4sd3_1) gated by cmp_en, which comes from a falling-edge register, so the enable never changes while the window is open. The strobe rises 1.9 ns (fast_cold) to 4.4 ns (slow_hot) after hold begins. Yosys maps it to 145 generic cells, 31 of them flops.
+
+- **Strobe too early.** One delay cell gives 0.25 ns at fast_cold. Seven in series give 1.88 ns.
+- **Lower-case path.** ngspice lower-cases the d_cosim path, so the image could not be found under a folder with capitals. The project must sit in a lower-case path, and `.ci/run` moves to one if it must.
+- **Reset at time zero.** ivlng sets the inputs before the Verilog processes wait, so a reset that is low from time zero is not seen as an edge. Every deck holds rst_n low across at least one clock edge.
