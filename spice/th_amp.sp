@@ -18,15 +18,15 @@ XMcbdiode vcn vcn rcb vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=
 XRcb rcb vss vss rppd w=0.5u l=32u
 
 * INPUT STAGE
-XMtail ts vbp vdd vdd sg13_lv_pmos w=78u l=0.5u ng=26 as=15.72p ad=14.82p ps=94.48u pd=87.88u
+XMtail ts vbp vdd vdd sg13_lv_pmos w=130u l=0.5u ng=44 as=25.59p ad=24.7p ps=153.2u pd=146.7u
 XMinp d1p inp ts ts sg13_lv_pmos w=64u l=0.24u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u
 XMinn d1n inn ts ts sg13_lv_pmos w=64u l=0.24u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u
 
 * cascoded loads
 XMcascp d1p vcn c1p vss sg13_lv_nmos w=24u l=0.13u ng=8 as=5.46p ad=4.56p ps=33.64u pd=27.04u
 XMcascn d1n vcn c1n vss sg13_lv_nmos w=24u l=0.13u ng=8 as=5.46p ad=4.56p ps=33.64u pd=27.04u
-XMloadp c1p ib vss vss sg13_lv_nmos w=108u l=1u ng=36 as=21.42p ad=20.52p ps=128.3u pd=121.7u
-XMloadn c1n ib vss vss sg13_lv_nmos w=108u l=1u ng=36 as=21.42p ad=20.52p ps=128.3u pd=121.7u
+XMloadp c1p ib vss vss sg13_lv_nmos w=123u l=1u ng=41 as=23.82p ad=23.82p ps=141.9u pd=141.9u
+XMloadn c1n ib vss vss sg13_lv_nmos w=123u l=1u ng=41 as=23.82p ad=23.82p ps=141.9u pd=141.9u
 
 * The cross-coupled pair cancels part of the differential conductance at d1p/d1n and adds
 * about 4 dB of gain. Its tail keeps it out of the common mode. It stays well below the
@@ -66,8 +66,11 @@ XMcmload acmo pg vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.3
 XRpd pg pd vss rppd w=0.5u l=97u
 XCpd acmo pg cap_cmim w=24.5u l=24.5u
 
-* Correction current into the tail node. acmo and acmi are one net in use, and the stability
-* testbench opens the CMFB loop between them.
-XMcmout ts acmi vdd vdd sg13_lv_pmos w=24u l=0.13u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
+* Correction current into the cascode sources of the first-stage loads. Into the tail
+* node it could not act once a high input common mode starved the pair, and at slow_cold
+* the hold phase then latched the outputs at the rails. acmo and acmi are one net in use,
+* and the stability testbench opens the CMFB loop between them.
+XMcmoutp c1p acmi vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u ; half the old tail correction a side
+XMcmoutn c1n acmi vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
 
 .ends th_amp
