@@ -17,24 +17,24 @@ XM9 ota_tail bp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u
 
 * COMMON-MODE REFERENCES
 XR1 vdd vcm vss rppd w=1u l=75u b=0 ; 19.5 kohm, VDD/2 for the op-amp
-XR2 vcm vss vss rppd w=1u l=75u b=0
+XR2 vcm vss vss rppd w=1u l=75u b=0 ; matched to XR1
 XC1 vcm vss cap_cmim w=20u l=20u ; 0.6 pF, quiet reference
 XR3 vscm vss vss rppd w=2u l=41u b=0 ; 5.4 kohm, 0.30 V for S at the 54 uA that the mirror gives
-XC2 vscm vss cap_cmim w=20u l=20u
+XC2 vscm vss cap_cmim w=20u l=20u ; 0.6 pF, quiet reference
 
 * DAC REFERENCE
 * The DAC current is VDD/4 across an rppd, so the trim step follows the
 * degeneration resistors of the transconductors.
 XR4 vdd dref vss rppd w=1u l=87u b=0 ; 22.6 kohm, 3:1 divider for VDD/4
 XR5 dref vss vss rppd w=1u l=29u b=0 ; 7.5 kohm
-XM10 oa dref ota_tail vdd sg13_lv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM11 ob fb ota_tail vdd sg13_lv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM12 oa oa vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM13 ob oa vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM10 oa dref ota_tail vdd sg13_lv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; OTA pair, long L for offset
+XM11 ob fb ota_tail vdd sg13_lv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; matched to XM10
+XM12 oa oa vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; OTA load diode
+XM13 ob oa vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; matched to XM12
 XC3 ob vss cap_cmim w=12u l=12u ; 0.22 pF, dominant pole of the reference loop
-XM14 dd ob fb vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM14 dd ob fb vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; follower that forces VDD/4 on XR6
 XR6 fb vss vss rppd w=1u l=57u b=0 ; 14.9 kohm, 20 uA at 0.3 V
-XM15 dd dd vdd vdd sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XM15 dd dd vdd vdd sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; 20 uA diode
 XM16 idac dd vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 10 uA to the DAC
 
 .ends th_bias

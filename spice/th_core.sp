@@ -6,7 +6,7 @@
 * level and opened only by the stability testbench.
 Xamp vgn vgp voutp voutn vcm ibamp acmo acmi vdd vss th_amp
 XC1 vgp chp cap_cmim w=23u l=23u ; 0.8 pF, kT/C of 72 uV a side
-XC2 vgn chn cap_cmim w=23u l=23u
+XC2 vgn chn cap_cmim w=23u l=23u ; matched to XC1
 
 * STEERING
 Xsteer xp xn vgp vgn clk vscm sp sn ssp ssn ibx ibcg vdd vss th_steer

@@ -2,15 +2,15 @@
 
 * DIVIDERS TOWARD VDD
 XR1 inp tapp vss rppd w=8u l=180u b=0 ; 5.9 kohm leg, ratio 0.5, 1440 um2 so the taps match to 0.1 mV
-XR2 tapp vdd vss rppd w=8u l=180u b=0
-XR3 inn tapn vss rppd w=8u l=180u b=0
-XR4 tapn vdd vss rppd w=8u l=180u b=0
+XR2 tapp vdd vss rppd w=8u l=180u b=0 ; matched to XR1
+XR3 inn tapn vss rppd w=8u l=180u b=0 ; matched to XR1
+XR4 tapn vdd vss rppd w=8u l=180u b=0 ; matched to XR1
 XC1 inp tapp cap_cmim w=12.5u l=12.5u ; 236 fF, equal to the tap's own load, so the divider stays flat to 1 GHz
-XC2 inn tapn cap_cmim w=12.5u l=12.5u
+XC2 inn tapn cap_cmim w=12.5u l=12.5u ; matched to XC1
 
 * CALIBRATION CONTROL
-XM1 cal_b cal vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XM2 cal_b cal vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM1 cal_b cal vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum inverter
+XM2 cal_b cal vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum inverter
 
 * GATE SWITCHES
 * The switches sit between the taps and the transconductor gates, where no DC
@@ -18,17 +18,17 @@ XM2 cal_b cal vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.
 * the divider current and their resistance moved with the common mode (HD3 from
 * -47 to -66 dBc over VDD/2 +-50 mV). The feedback copy keeps them closed.
 XM3 tapp cal outp vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; about 0.9 kohm at a 0.81 V tap, pole above 2 GHz with four gates
-XM4 tapn cal outn vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XM4 tapn cal outn vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; matched to XM3
 
 * INPUT SHORT
 * In calibration the gates leave the taps and both take the taps' mean, which holds
 * the common mode while the tone at the pins cancels. The mean is disconnected in
 * normal operation, where it would load the taps of this copy alone.
-XM5 tapp cal_b avgp vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM6 tapn cal_b avgn vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM5 tapp cal_b avgp vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; only a 49 kohm path to switch
+XM6 tapn cal_b avgn vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; matched to XM5
 XR5 avgp mid vss rppd w=1u l=190u b=0 ; 49 kohm, a light load on the taps
-XR6 avgn mid vss rppd w=1u l=190u b=0
-XM7 mid cal_b outp vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM8 mid cal_b outn vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XR6 avgn mid vss rppd w=1u l=190u b=0 ; matched to XR5
+XM7 mid cal_b outp vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; ties a gate to the mean in calibration
+XM8 mid cal_b outn vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; matched to XM7
 
 .ends th_shift

@@ -14,15 +14,15 @@ XM3 ibcg ibcg r vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68
 
 * SOURCES AT X
 XM4 xp ibx vdd vdd sg13_lv_pmos w=900u l=0.75u ng=60 as=175.5p ad=171p ps=953.4u pd=922.8u ; 1.625 mA, 1.4 uA/sq for 0.2 V headroom, 675 um2
-XM5 xn ibx vdd vdd sg13_lv_pmos w=900u l=0.75u ng=60 as=175.5p ad=171p ps=953.4u pd=922.8u
+XM5 xn ibx vdd vdd sg13_lv_pmos w=900u l=0.75u ng=60 as=175.5p ad=171p ps=953.4u pd=922.8u ; matched to XM4
 
 * CASCODES X TO S
 XM6 sp ibcg xp vdd sg13_lv_pmos w=40u l=0.13u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; 0.5 mA at 1.6 uA/sq, gm near 6 mS for the X pole
-XM7 sn ibcg xn vdd sg13_lv_pmos w=40u l=0.13u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+XM7 sn ibcg xn vdd sg13_lv_pmos w=40u l=0.13u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; matched to XM6
 
 * MAIN SINKS AT S
 XM9 sp ibs vss vss sg13_lv_nmos w=120u l=2u ng=8 as=27.3p ad=22.8p ps=153.6u pd=123u ; 0.26 mA, 240 um2 for offset, its gate integrates
-XM10 sn ibs vss vss sg13_lv_nmos w=120u l=2u ng=8 as=27.3p ad=22.8p ps=153.6u pd=123u
+XM10 sn ibs vss vss sg13_lv_nmos w=120u l=2u ng=8 as=27.3p ad=22.8p ps=153.6u pd=123u ; matched to XM9
 
 * S COMMON-MODE LOOP
 * Two PMOS pairs compare each S with vscm. The vscm halves feed the diode that
@@ -30,68 +30,68 @@ XM10 sn ibs vss vss sg13_lv_nmos w=120u l=2u ng=8 as=27.3p ad=22.8p ps=153.6u pd
 * and the sensing gates (ssp, ssn) are joined outside, where the loop can be
 * opened.
 XM11 ta ibx vdd vdd sg13_lv_pmos w=28u l=0.75u ng=2 as=9.52p ad=5.32p ps=57.36u pd=28.76u ; 53 uA tail
-XM12 tb ibx vdd vdd sg13_lv_pmos w=28u l=0.75u ng=2 as=9.52p ad=5.32p ps=57.36u pd=28.76u
+XM12 tb ibx vdd vdd sg13_lv_pmos w=28u l=0.75u ng=2 as=9.52p ad=5.32p ps=57.36u pd=28.76u ; matched to XM11
 XM13 da ssp ta vdd sg13_lv_pmos w=20u l=0.25u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; weak inversion for gain at a 0.3 V gate
-XM14 scmo vscm ta vdd sg13_lv_pmos w=20u l=0.25u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-XM15 da ssn tb vdd sg13_lv_pmos w=20u l=0.25u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-XM16 scmo vscm tb vdd sg13_lv_pmos w=20u l=0.25u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+XM14 scmo vscm ta vdd sg13_lv_pmos w=20u l=0.25u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; matched to XM13
+XM15 da ssn tb vdd sg13_lv_pmos w=20u l=0.25u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; matched to XM13
+XM16 scmo vscm tb vdd sg13_lv_pmos w=20u l=0.25u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; matched to XM13
 XM17 da da vss vss sg13_lv_nmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; balances the other branch
 XM18 scmo scmo vss vss sg13_lv_nmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; 53 uA at balance
 XM19 sp scmo vss vss sg13_lv_nmos w=15u l=0.5u as=5.1p ad=5.1p ps=30.68u pd=30.68u ; 160 uA at balance, 0 to 320 uA
-XM20 sn scmo vss vss sg13_lv_nmos w=15u l=0.5u as=5.1p ad=5.1p ps=30.68u pd=30.68u
+XM20 sn scmo vss vss sg13_lv_nmos w=15u l=0.5u as=5.1p ad=5.1p ps=30.68u pd=30.68u ; matched to XM19
 
 * slow path
 * The main sink gate integrates the difference between the two diode currents, so
 * the pairs end balanced and S sits at vscm whatever the spread of the X sources
 * against the tails. Both currents pass through the same kind of mirrors to keep
 * their drain voltages alike.
-XM52 pa scmo vss vss sg13_lv_nmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XM53 pa pa vdd vdd sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM54 ibs pa vdd vdd sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM55 pb da vss vss sg13_lv_nmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XM56 pb pb vdd vdd sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM57 nb pb vdd vdd sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM58 nb nb vss vss sg13_lv_nmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XM59 ibs nb vss vss sg13_lv_nmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XM52 pa scmo vss vss sg13_lv_nmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; copy of the scmo diode
+XM53 pa pa vdd vdd sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; mirror into the integrator
+XM54 ibs pa vdd vdd sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; sources the scmo copy into ibs
+XM55 pb da vss vss sg13_lv_nmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; copy of the da diode
+XM56 pb pb vdd vdd sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; same mirror as XM53
+XM57 nb pb vdd vdd sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; same mirror as XM54
+XM58 nb nb vss vss sg13_lv_nmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; turns the da copy into a sink
+XM59 ibs nb vss vss sg13_lv_nmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; sinks the da copy from ibs
 
 * STEERING SWITCHES
 * The dump node is shared, so the differential error circulates in hold. Its
 * capacitor gives the S loop about the same plant in hold as in track.
 XM21 sp trk vgp vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; about 300 ohm at slow_cold
-XM22 sn trk vgn vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-XM23 sp hld dump vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-XM24 sn hld dump vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XM22 sn trk vgn vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; matched to XM21
+XM23 sp hld dump vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; as XM21, to the dump
+XM24 sn hld dump vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; as XM21, to the dump
 XC1 dump vss cap_cmim w=28u l=28u ; 1.2 pF
 
 * CHANGE-OVER DRIVERS
 * Each gate rises at once and falls after the delay line, so the incoming switch
 * is on before the outgoing one opens (make before break).
-XM30 ck1 clk vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM31 ck1 clk vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM32 ck2 ck1 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM33 ck2 ck1 vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM30 ck1 clk vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; clock input, a few fF on the bench source
+XM31 ck1 clk vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; twice the NMOS for equal edges
+XM32 ck2 ck1 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; local clock buffer
+XM33 ck2 ck1 vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; twice the NMOS
 XM34 dl1 ck2 vss vss sg13_lv_nmos w=0.5u l=0.25u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; slow stages set the overlap
-XM35 dl1 ck2 vdd vdd sg13_lv_pmos w=1u l=0.25u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM36 dl2 dl1 vss vss sg13_lv_nmos w=0.5u l=0.25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XM37 dl2 dl1 vdd vdd sg13_lv_pmos w=1u l=0.25u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM38 dl3 dl2 vss vss sg13_lv_nmos w=0.5u l=0.25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XM39 dl3 dl2 vdd vdd sg13_lv_pmos w=1u l=0.25u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM40 ckd dl3 vss vss sg13_lv_nmos w=0.5u l=0.25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XM41 ckd dl3 vdd vdd sg13_lv_pmos w=1u l=0.25u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM35 dl1 ck2 vdd vdd sg13_lv_pmos w=1u l=0.25u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; slow stage
+XM36 dl2 dl1 vss vss sg13_lv_nmos w=0.5u l=0.25u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; slow stage
+XM37 dl2 dl1 vdd vdd sg13_lv_pmos w=1u l=0.25u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; slow stage
+XM38 dl3 dl2 vss vss sg13_lv_nmos w=0.5u l=0.25u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; slow stage
+XM39 dl3 dl2 vdd vdd sg13_lv_pmos w=1u l=0.25u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; slow stage
+XM40 ckd dl3 vss vss sg13_lv_nmos w=0.5u l=0.25u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; slow stage
+XM41 ckd dl3 vdd vdd sg13_lv_pmos w=1u l=0.25u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; slow stage
 
 * hold gate, NAND of clock and delayed clock
-XM42 hld ck2 n1 vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM43 n1 ckd vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM44 hld ck2 vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM45 hld ckd vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM42 hld ck2 n1 vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; NAND series pair, doubled
+XM43 n1 ckd vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; NAND series pair, doubled
+XM44 hld ck2 vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; NAND pull-up
+XM45 hld ckd vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; NAND pull-up
 
 * track gate, OR of clock and delayed clock
-XM46 nt ck2 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM47 nt ckd vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM48 nt ck2 n2 vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-XM49 n2 ckd vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-XM50 trk nt vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM51 trk nt vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XM46 nt ck2 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; NOR pull-down
+XM47 nt ckd vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; NOR pull-down
+XM48 nt ck2 n2 vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; NOR series pair, four times the NMOS
+XM49 n2 ckd vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; NOR series pair
+XM50 trk nt vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; track gate driver, switch gates are 30 fF
+XM51 trk nt vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; twice the NMOS
 
 * WIRE ESTIMATES
 Cwsp sp vss 20f
