@@ -88,8 +88,9 @@ second reading of the plan (row S1) came after the first circuits existed.
        in series with each divider input. That switch carried the divider
        current and set the distortion (HD3 of -47 to -66 dBc over the input
        common-mode range), so the switches now sit between the taps and the
-       gates. The input divider's mismatch (0.7 mV sigma at the output) is left
-       to the offset row, with its area as the only remedy.
+       gates. The input divider is left outside the calibration, and its legs
+       are 8/180 um so that the taps match to 0.1 mV sigma (0.2 mV at the
+       output), with a capacitor across each input leg to keep the tap flat.
      - ``offset.offset_after_mv`` with mismatch at every corner
    * - R11
      - The noise stretch row is out of reach with 1.75 mA in the PMOS sources

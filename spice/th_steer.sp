@@ -62,6 +62,8 @@ XM22 sn trk vgn vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u p
 XM23 sp hld dump vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; as XM21, to the dump
 XM24 sn hld dump vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; as XM21, to the dump
 XC1 dump vss cap_cmim w=28u l=28u ; 1.2 pF
+XM25 dump vdd sp vss sg13_lv_nmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; about 1 Mohm, keeps the dump at the S level in track
+XM26 dump vdd sn vss sg13_lv_nmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; matched to XM25
 
 * CHANGE-OVER DRIVERS
 * Each gate rises at once and falls after the delay line, so the incoming switch

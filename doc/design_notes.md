@@ -23,7 +23,7 @@ The kit's mismatch file gives A_VT of 3.9 mV um (NMOS) and 2.2 mV um (PMOS) for 
 | G_min and G_mfb gates | 0.81 V | 0.99 V | th_shift, 0.75 VDD |
 | G_mff gates | 0.95 V | 1.16 V | th_lead, 0.875 VDD |
 | X | VDD - 0.3 V | VDD - 0.3 V | cascode replica in th_steer |
-| S, VG, dump | 0.30 V | 0.30 V | S CMFB to vscm (54 uA into 5.4 kohm) |
+| S, VG, dump | 0.30 V | 0.30 V | S CMFB to vscm (54 uA into 5.4 kohm), 4 mV below it |
 
 X sits 0.3 V below VDD, not 0.2 V as planned (see the first failure below). The feedforward pair keeps 0.25 V of VDS at fast_cold with the tap at 1.16 V, and the input pair 0.4 V at slow_cold.
 
@@ -32,9 +32,10 @@ X sits 0.3 V below VDD, not 0.2 V as planned (see the first failure below). The 
 | Block | Current at typical | Main sizes |
 |---|---|---|
 | th_gm (9 units) | 2 x 125 uA each | pair 20/0.25 um, tails 40/2 um, 3.7 kohm between the sources |
-| th_steer | sources 2 x 1.73 mA, cascodes 2 x 0.41 mA | sources 900/0.75 um, cascodes 40/0.13 um, fixed sinks 100/1 um, switches 8/0.13 um |
-| th_shift (2) | 4 x 50 uA | 5.9 kohm legs, series and short switches |
+| th_steer | sources 2 x 1.72 mA, cascodes 2 x 0.49 mA | sources 900/0.75 um, cascodes 40/0.13 um, main sinks 120/2 um, CMFB sinks 15/0.5 um, switches 8/0.13 um |
+| th_shift (2) | 4 x 50 uA | 5.9 kohm legs of 8/180 um, 236 fF across the input legs, gate-side switches |
 | th_lead | 2 x 53 uA | 8.4 and 2.8 kohm legs, 123 fF lead capacitor |
+| th_amp | 2.2 mA | see below |
 | th_bias | 0.3 mA | 50 uA lines, VDD/2, 0.30 V, DAC current VDD/4 across 15 kohm |
 
 The unit transconductor gives 0.39 mS at typical, 0.34 mS at slow_hot and 0.45 mS at fast_cold (`benches/blocks/gm_unit.sp`). Its third-order coefficient is about -0.1 /V2, so a unit alone at the G_min swing (0.125 V peak differential at its gates) makes HD3 near -70 dBc.
@@ -49,6 +50,10 @@ The unit transconductor gives 0.39 mS at typical, 0.34 mS at slow_hot and 0.45 m
 - **S common mode pulled low.** The fixed sinks at S took 0.43 mA, more than the 0.41 mA that the cascodes carry once the tails run above 125 uA, so the S CMFB ran out of range and S sat at 0.24 V against 0.29 V. The fixed sinks now take 0.26 mA and the CMFB sinks span 0 to 0.3 mA (150 uA nominal), which covers the spread of the X sources against the tails.
 - **Hold at time zero.** With the clock starting low, the operating point was solved in hold, where VG has no DC path. ngspice put VG at 0.76 V and the outputs at the rail, and the loop took 300 ns to recover. Every transient bench now starts in track (the clock source starts high and falls at 12.5 ns, so the phases are unchanged).
 - **S loop left a DC error.** Even with the range fixed, the S CMFB is a proportional loop, and S sat 10 mV above vscm at typical and 23 mV at slow_hot, against 20 mV for the start-up row. A higher proportional gain would have pushed the crossover past 1 GHz. The main sinks' gate line is now an integrator, fed by the difference of the two diode currents of the S pairs through like mirrors, so the pairs end balanced. S now sits 4 mV below vscm at every corner, and the loop keeps 58 to 65 degrees. The loop break moved to the sensing gates, so that both paths are opened.
+- **Input divider mismatch left after calibration.** With the switches on the gate side, the input divider is outside the calibration. With legs of 2/45 um rppd the taps spread by 0.46 mV sigma (16 seeds), and the offset bench gave 0.75 to 1.96 mV after trim at typical against the 2 mV row. The legs are now 8/180 um at the same 5.9 kohm (0.10 mV sigma). Their own capacitance put the tap pole near 300 MHz, so a 236 fF capacitor across each input leg makes the divider a compensated attenuator (flat to 1 GHz, -0.5 degrees at 120 MHz with the three G_mfb gates). The feedback copy gains phase from it, and the track loop went from 67 to 75 degrees at typical. The offset after trim is now 0.08 to 0.80 mV at typical.
+- **Hold latch at slow_cold.** After the supply ramp at slow_cold the outputs swung between the rails every 300 ns. In hold VG floats, so a rise of the output common mode lifts VG through C_H, and with 0.17 V of tail headroom the PMOS pair starves. The CMFB pushed its correction into the tail, where it can do nothing once the pair is off, and the outputs ran to VDD. The correction now goes into the cascode sources of the first-stage loads, where it pulls the outputs down whatever the pair does. That moved current out of the pair and dropped the amplifier loop to 430 MHz at slow_hot, so the tail went from 78 to 130 um and the loads from 108 to 123 um. The amplifier now takes 2.2 mA, over its 2.0 mA budget, with 63 to 78 degrees and 650 to 1190 MHz in hold, and every start-up ends within 4.2 mV of its reference.
+- **Settling is closest at slow_hot.** The compensated divider removed the lag that had sped up the closed loop, and the step now settles with one pole near the crossover. At slow_hot the crossover is 95 MHz (unit gm 12 % low, C_H 10 % high, and about 10 % of the error current lost in the sources at X), the tail time constant is 1.5 ns and the error at 12.5 ns is 0.21 mV against 0.5 mV, the least margin of any row.
+- **Operating point at slow_cold.** The DC solution failed at slow_cold (gmin and source stepping), and ngspice fell back to a transient operating point in the tone, settling and offset benches. The dump node floats in track, where both hold switches are off. Two long NMOS keepers (0.15/20 um, about 1 Mohm) now tie it to the S nodes, and the operating point converges directly at every corner.
 
 ## Op-amp (th_amp)
 
@@ -61,7 +66,7 @@ A PMOS pair (64/0.24 um) on a PMOS tail drives cascoded NMOS loads. A small cros
 | slow_cold | 1.70 mA | 55.1 dB | 714 / 913 MHz | 6.9 mV |
 | fast_cold | 2.07 mA | 55.7 dB | 695 / 879 MHz | -1.1 mV |
 
-These come from `benches/blocks/amp_loop.sp` and `amp_step.sp` in a fixture with 0.5 pF on VG in track and 0.25 pF in hold (schematic). The unity gain at slow_hot misses the 560 MHz budget. The track loop of the whole circuit still keeps 69 degrees there, so we let it stand.
+These come from `benches/blocks/amp_loop.sp` and `amp_step.sp` in a fixture with 0.5 pF on VG in track and 0.25 pF in hold (schematic). These are the first cut's figures. In the whole circuit the design changed twice (see the failures below and the hold latch above).
 
 - **Hold margin in the real circuit.** In hold, VG in the whole circuit carries far less than the 0.25 pF of the fixture, so the amplifier's own loop crossed near 1.4 GHz with 51 degrees at slow_cold and 52 at fast_cold. The nulling resistor went from 3.27 to 2.7 um of rppd (about 770 ohm), which gives 59 to 72 degrees over the corners.
 - **Tail bias moved with the output.** With one bias diode for the tail and the output sources, the drain overlap of the output sources moved the tail with the output common mode, a positive loop worth 3 to 4 degrees of CMFB margin. The tail now has its own diode, bypassed.
