@@ -15,6 +15,20 @@ def run_file(name):
     return Path(os.environ.get("SIGNOFF_DIR", ".")) / name
 
 
+def numbers(path, number, line, width):
+    """The finite numbers of one line, exactly `width` of them."""
+    words = line.split()
+    if len(words) != width:
+        raise MeasureError(f"{path}:{number}: {len(words)} columns, expected {width}")
+    try:
+        values = [float(word) for word in words]
+    except ValueError:
+        raise MeasureError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+    if not all(math.isfinite(value) for value in values):
+        raise MeasureError(f"{path}:{number}: not finite: {line.strip()!r}")
+    return values
+
+
 def read_table(path, names, complex_values=False):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by vector name.
 
@@ -36,19 +50,7 @@ def read_table(path, names, complex_values=False):
     missing = [name for name in names if name.lower() not in columns]
     if missing:
         raise MeasureError(f"{path}: no column {', '.join(missing)} (has {', '.join(header[1:])})")
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        words = line.split()
-        if len(words) != len(header):
-            raise MeasureError(f"{path}:{number}: {len(words)} columns, the header has {len(header)}")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: not a number in {line.strip()!r}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise MeasureError(f"{path}:{number}: not finite: {line.strip()!r}")
-        rows.append(values)
-    data = np.array(rows)
+    data = np.array([numbers(path, number, line, len(header)) for number, line in enumerate(lines[1:], 2)])
     scale = data[:, 0]
     if np.any(np.diff(scale) <= 0):
         raise MeasureError(f"{path}: the scale does not rise")

@@ -9,6 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
+from measure import MeasureError, numbers
+
 
 class SpectrumError(Exception):
     pass
@@ -22,17 +24,12 @@ def read_samples(path, count):
     for number, line in enumerate(path.read_text().splitlines(), 1):
         if line.startswith("*"):
             continue
-        words = line.split()
-        if len(words) != 2:
-            raise SpectrumError(f"{path}:{number}: expected 2 columns, found {len(words)}")
         try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise SpectrumError(f"{path}:{number}: not a number: {line.strip()!r}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise SpectrumError(f"{path}:{number}: not finite: {line.strip()!r}")
-        held.append(values[0])
-        tracked.append(values[1])
+            out, into = numbers(path, number, line, 2)
+        except MeasureError as error:
+            raise SpectrumError(str(error)) from None
+        held.append(out)
+        tracked.append(into)
     if len(held) != count:
         raise SpectrumError(f"{path}: {len(held)} samples, expected {count}")
     return np.array(held), np.array(tracked)

@@ -126,7 +126,7 @@ class BadInput(unittest.TestCase):
     def test_blank_line_fails(self):
         code, _, err = run(CASES / "spectrum_blank.txt")
         self.assertEqual(code, 1)
-        self.assertIn("expected 2 columns", err)
+        self.assertIn("0 columns, expected 2", err)
 
     def test_nan_fails(self):
         code, _, err = run(CASES / "spectrum_nan.txt")

@@ -13,9 +13,37 @@ Banhold is the track-and-hold at the front of a 10-bit, 40 MS/s pipelined ADC, o
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), simulated by `signoff run signoff/banhold.toml` at the locked corners, with four fixed-seed mismatch samples for the offset rows. The run that made them is named in each column.
+Every figure below is from the schematic (no block is drawn yet), simulated by `signoff run signoff/banhold.toml` at the locked corners, with four fixed-seed mismatch samples for the offset rows. The run that made them is named below the table.
 
-RESULTS_TABLE
+| Row | Limit | typical | slow_hot | slow_cold | fast_cold | Status |
+|---|---|---|---|---|---|---|
+| function (tone SNDR) | at least 40 dB | 81.4 | 82.4 | 81.5 | 81.1 | met |
+| THD at 4.6875 MHz | at most -50 dBc | -81.4 | -82.4 | -81.5 | -81.1 | met (stretch -60 met at typical) |
+| power | at most 12 mW | 8.05 | | | | met |
+| settling error at 12.5 ns | at most 0.5 mV | 0.013 | 0.207 | 0.117 | 0.004 | met on the schematic; the row asks for the extracted core |
+| track loop margin | at least 55 deg | 74.9 | 75.7 | 77.0 | 74.1 | met |
+| op-amp loop margin (hold) | at least 55 deg | 71.4 | 78.1 | 70.6 | 63.4 | met |
+| op-amp CMFB margin | at least 45 deg | 64.8 | 63.5 | 61.4 | 62.5 | met |
+| S CMFB margin, lower of track and hold | at least 45 deg | 60.6 | 66.6 | 66.5 | 58.6 | met |
+| start-up common-mode error | at most 20 mV | 4.8 | 4.2 | 3.7 | 6.5 | met |
+| offset after calibration, worst of 4 samples | at most 2 mV | 0.50 | 0.54 | 0.49 | 1.23 | met |
+| offset before trim, worst of 4 samples | printed | 19.1 | 15.8 | 18.9 | 21.0 | printed |
+| calibration time | at most 2000 ns | 1425.5 | 1425.5 | 1425.5 | 1425.4 | met |
+| model agreement | at most 3 dB | | | | | model not built yet |
+| noise, .noise in track plus 2kT/C_H | at most 200 uV (stretch) | 873 | | | | missed, stretch |
+| logic bench, reset test, flow | 0 failures, no negative slack | | | | | not built yet |
+
+Other figures from the same run:
+
+- The gain at the tone is -0.994 at every corner.
+- The track loop crosses at 128 MHz (typical), 94 MHz (slow_hot), 114 MHz (slow_cold) and 163 MHz (fast_cold).
+- The op-amp's own loop in hold (beta x GBW) crosses at 650 to 1190 MHz.
+- The settling tail time constant is 1.0 ns at typical and 1.5 ns at slow_hot.
+- The steering gates overlap by at least 253 ps, so both are never off together.
+- The G_min and G_mff pairs keep at least 241 and 150 mV of VDS above VDSAT at the tone peak.
+- The op-amp output stage carries about half of the noise estimate.
+
+These figures come from one `signoff run signoff/banhold.toml` of this tree on 2026-12-22 (SIGNOFF OPEN, with every unmet item in `signoff/pending`). Offset rows use four fixed-seed mismatch samples at each corner.
 
 ## Use
 
@@ -44,4 +72,15 @@ The project needs `signoff`, the sign-off command installed on these machines (`
 
 ## Run times
 
-RUN_TIMES
+Wall times of each testbench in the same `signoff run`, with eight runs in parallel on 8 cores. A whole-circuit run must stay under 3 minutes on one thread.
+
+| Testbench | typical | longest run (corner) |
+|---|---|---|
+| tone (3.6 us) | 162 s | 164 s (fast_cold) |
+| settling (190 ns) | 28 s | 28 s (typical) |
+| stability (13 AC runs) | 12 s | 38 s (slow_cold) |
+| startup (3 us) | 118 s | 124 s (fast_cold) |
+| offset with d_cosim (1.95 us), per sample | 177 s | 177 s (typical) |
+| noise (typical only) | 6 s | 6 s (typical) |
+
+The whole `signoff run` took 8 min 38 s, and the whole of `.ci/run` CI_TIME.
