@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Offset before and after calibration from held samples, the applied code, and the calibration time."""
+"""Offset before and after calibration from held samples, the applied code, the calibration time, and
+what reaches the G_min gates through the input short while the search runs."""
 
 import argparse
 import sys
@@ -8,7 +9,7 @@ import numpy as np
 
 from measure import MeasureError, crossing, emit, read_table, run_file, value_at
 
-VECTORS = ["vout", "reset", "done", "bit5", "bit4", "bit3", "bit2", "bit1", "bit0"]
+VECTORS = ["vout", "gates", "reset", "done", "bit5", "bit4", "bit3", "bit2", "bit1", "bit0"]
 
 
 def held_mean(table, first, count, period, late):
@@ -17,7 +18,29 @@ def held_mean(table, first, count, period, late):
     return float(np.mean([value_at(table["scale"], table["vout"], instant) for instant in instants]))
 
 
-def calibration(table, period, late, before, after, samples_before, samples_after):
+def tone_amplitude(table, start, stop, frequency):
+    """Amplitude of the tone at the G_min gates over the whole tone periods between start and stop.
+
+    Clock edges and DAC steps land on other frequencies, so only the tone that the
+    short lets through is counted.
+    """
+    periods = int((stop - start) * frequency)
+    if periods < 1:
+        raise MeasureError("the search is shorter than one period of the tone")
+    time = table["scale"]
+    window = (time >= start) & (time < start + periods / frequency)
+    if window.sum() < 16 * periods:
+        raise MeasureError("too few points to see the tone at the gates")
+    instants, values = time[window], table["gates"][window]
+    phase = 2 * np.pi * frequency * instants
+    weights = np.gradient(instants)
+    span = weights.sum()
+    in_phase = 2 * np.sum(values * np.sin(phase) * weights) / span
+    quadrature = 2 * np.sum(values * np.cos(phase) * weights) / span
+    return float(np.hypot(in_phase, quadrature))
+
+
+def calibration(table, period, late, before, after, samples_before, samples_after, tone=5e6):
     time = table["scale"]
     supply = value_at(time, table["reset"], time[-1])
     if supply < 0.9:
@@ -30,11 +53,13 @@ def calibration(table, period, late, before, after, samples_before, samples_afte
     if done > after:
         raise MeasureError(f"calibration ends at {done * 1e9:.1f} ns, after the samples meant to follow it")
     code = sum(int(value_at(time, table[f"bit{bit}"], time[-1]) > half) << bit for bit in range(6))
+    leak = tone_amplitude(table, release, done, tone)
     return {
         "offset_before_mv": 1000 * abs(held_mean(table, before, samples_before, period, late)),
         "offset_after_mv": 1000 * abs(held_mean(table, after, samples_after, period, late)),
         "cal_time_ns": 1e9 * (done - release),
         "trim_code": float(code),
+        "short_leak_mv": 1000 * leak,
     }
 
 
@@ -47,10 +72,12 @@ def main(argv=None):
     parser.add_argument("--after", type=float, default=1725e-9, help="first period averaged after calibration (s)")
     parser.add_argument("--samples-before", type=int, default=4)
     parser.add_argument("--samples-after", type=int, default=8, help="one period of the tone")
+    parser.add_argument("--tone", type=float, default=5e6, help="tone at the pins (Hz)")
     args = parser.parse_args(argv)
     try:
         table = read_table(run_file(args.file), VECTORS)
-        emit(calibration(table, args.period, args.late, args.before, args.after, args.samples_before, args.samples_after))
+        emit(calibration(table, args.period, args.late, args.before, args.after, args.samples_before, args.samples_after,
+                         args.tone))
     except MeasureError as error:
         print(f"offset: {error}", file=sys.stderr)
         return 1

@@ -29,12 +29,13 @@ Clp voutp 0 0.5p
 Cln voutn 0 0.5p
 Ccal cal_done 0 5f
 
-.save v(voutp) v(voutn) v(rst_n) v(cal_done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+.save v(voutp) v(voutn) v(xdut.xopen.minp) v(xdut.xopen.minn) v(rst_n) v(cal_done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 
 .control
 tran 100p 1950n 0 400p
-linearize v(voutp) v(voutn) v(rst_n) v(cal_done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+linearize v(voutp) v(voutn) v(xdut.xopen.minp) v(xdut.xopen.minn) v(rst_n) v(cal_done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 let vout = v(voutp) - v(voutn)
+let gates = v(xdut.xopen.minp) - v(xdut.xopen.minn)
 let reset = v(rst_n)
 let done = v(cal_done)
 let bit5 = v(trim5)
@@ -45,6 +46,6 @@ let bit1 = v(trim1)
 let bit0 = v(trim0)
 set wr_singlescale
 set wr_vecnames
-wrdata calibration.txt vout reset done bit5 bit4 bit3 bit2 bit1 bit0
+wrdata calibration.txt vout gates reset done bit5 bit4 bit3 bit2 bit1 bit0
 .endc
 .end

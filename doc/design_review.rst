@@ -120,4 +120,6 @@ second reading of the plan (row S1) came after the first circuits existed.
        gates and tie both gates to the mean of the two taps, where the tone
        cancels. The feedback divider has the same switches, held closed. No
        switch carries signal current.
-     - ``offset.offset_after_mv``, run with a full-scale tone at the pins
+     - ``offset.offset_after_mv``, run with a full-scale tone at the pins, and
+       the project's row ``input_short`` on ``offset.short_leak_mv``, the tone
+       that reaches the G_min gates while the search runs

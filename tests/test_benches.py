@@ -131,7 +131,7 @@ class Startup(unittest.TestCase):
         self.assertIn("no column", err)
 
 
-def calibration_record(before_mv, after_mv, code, done_at=1.75e-6):
+def calibration_record(before_mv, after_mv, code, done_at=1.75e-6, leak_mv=0.02):
     time = np.arange(0, 2300e-9, 100e-12)
     supply = 1.2
     reset = np.where(time < 300e-9, 0.0, supply)
@@ -144,7 +144,12 @@ def calibration_record(before_mv, after_mv, code, done_at=1.75e-6):
     phase = np.mod(time, period)
     last_fall = time - phase + 12.5e-9
     held = np.interp(np.where(phase >= 12.5e-9, last_fall, time), time, vout)
-    columns = {"scale": time, "vout": held, "reset": reset, "done": done}
+    # the gates see a trace of the tone while the short holds, and the tone itself after
+    spikes = 2e-3 * (np.mod(time, 12.5e-9) < 0.3e-9)
+    gates = np.where((time >= 300e-9) & (time < done_at),
+                     leak_mv * 1e-3 * np.sin(2 * math.pi * 5e6 * time + 1.1) + spikes, 0.5 * tone)
+    gates = np.where(time < 300e-9, 0.0, gates)
+    columns = {"scale": time, "vout": held, "gates": gates, "reset": reset, "done": done}
     for bit in range(6):
         columns[f"bit{bit}"] = np.where(time >= done_at, supply * ((code >> bit) & 1), supply * (bit == 5))
     return columns
@@ -157,6 +162,13 @@ class Offset(unittest.TestCase):
         self.assertAlmostEqual(figures["offset_after_mv"], 0.8, delta=1e-3)
         self.assertEqual(figures["trim_code"], 52.0)
         self.assertAlmostEqual(figures["cal_time_ns"], 1450.0, delta=0.2)
+        self.assertAlmostEqual(figures["short_leak_mv"], 0.02, delta=0.001)
+
+    def test_short_that_never_closes_is_seen(self):
+        held = offset.calibration(calibration_record(3.0, 0.5, 40, leak_mv=0.03), 25e-9, 24e-9, 200e-9, 1900e-9, 4, 16)
+        open_short = offset.calibration(calibration_record(3.0, 0.5, 40, leak_mv=62.0), 25e-9, 24e-9, 200e-9, 1900e-9, 4, 16)
+        self.assertLess(held["short_leak_mv"], 0.1)
+        self.assertAlmostEqual(open_short["short_leak_mv"], 62.0, delta=0.1)
 
     def test_factor_of_two_and_sign(self):
         one = offset.calibration(calibration_record(5.0, 0.6, 11), 25e-9, 24e-9, 200e-9, 1900e-9, 4, 16)

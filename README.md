@@ -29,6 +29,7 @@ Every figure below is from the schematic (no block is drawn yet), simulated by `
 | offset after calibration, worst of 4 samples | at most 2 mV | 0.50 | 0.54 | 0.49 | 1.23 | met |
 | offset before trim, worst of 4 samples | printed | 19.1 | 15.8 | 18.9 | 21.0 | printed |
 | calibration time | at most 2000 ns | 1425.5 | 1425.5 | 1425.5 | 1425.4 | met |
+| tone at the G_min gates during the search (project row) | at most 0.05 mV | 0.00006 | | | | met at typical (`signoff sim ... offset --corner typical`, the other corners come with CI) |
 | model agreement | at most 3 dB | | | | | model not built yet |
 | noise, .noise in track plus 2kT/C_H | at most 200 uV (stretch) | 873 | | | | missed, stretch |
 | logic bench, reset test, flow | 0 failures, no negative slack | | | | | not built yet |
