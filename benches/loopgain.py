@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Loop gain by Middlebrook's double injection, with crossover and phase margin of each loop."""
-
 import argparse
 import math
 import sys
@@ -75,7 +73,7 @@ def x_pole(name, low, high):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Loop gain by Middlebrook's double injection, with crossover and phase margin of each loop.")
     parser.add_argument("--loops", default="track,amp,cmfb_amp_track,cmfb_amp_hold,cmfb_steer_track,cmfb_steer_hold")
     parser.add_argument("--x-band", default="1.5e9,3e9", help="band for the X admittance fit (Hz)")
     args = parser.parse_args(argv)

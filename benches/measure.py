@@ -1,5 +1,3 @@
-"""Readers for the tables that the testbenches write with wrdata."""
-
 import math
 import os
 from pathlib import Path

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Held-output noise estimate: integrated track noise from .noise plus 2kT/C_H, with each device's share."""
-
 import argparse
 import math
 import os
@@ -50,7 +48,7 @@ def device_shares(totals):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Held-output noise estimate: integrated track noise from .noise plus 2kT/C_H, with each device's share.")
     parser.add_argument("--file", default="noise_totals.txt")
     parser.add_argument("--hold-cap", type=float, default=0.797e-12, help="C_H of one side (F)")
     parser.add_argument("--top", type=int, default=8)

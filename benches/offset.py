@@ -1,7 +1,4 @@
 #!/usr/bin/env python3
-"""Offset before and after calibration from held samples, the applied code, the calibration time, and
-what reaches the G_min gates through the input short while the search runs."""
-
 import argparse
 import sys
 
@@ -64,7 +61,7 @@ def calibration(table, period, late, before, after, samples_before, samples_afte
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description='Offset before and after calibration from held samples, the applied code, the calibration time, and what reaches the G_min gates through the input short while the search runs.')
     parser.add_argument("--file", default="calibration.txt")
     parser.add_argument("--period", type=float, default=25e-9)
     parser.add_argument("--late", type=float, default=24e-9, help="read point in each period, late in hold (s)")

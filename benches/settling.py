@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Settling error at the end of the track phase, the tail time constant, and the switch change-over."""
-
 import argparse
 import math
 import sys
@@ -47,7 +45,7 @@ def settle(table, step, track, final, threshold):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description='Settling error at the end of the track phase, the tail time constant, and the switch change-over.')
     parser.add_argument("--file", default="settle.txt")
     parser.add_argument("--step", type=float, default=100e-9, help="track start, where the input steps (s)")
     parser.add_argument("--track", type=float, default=12.5e-9, help="track phase (s)")

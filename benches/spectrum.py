@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Spectrum of coherently sampled held outputs: SNDR, THD, SFDR and the gain at the fundamental."""
-
 import argparse
 import math
 import os
@@ -72,7 +70,7 @@ def analyse(held, tracked, signal_bin, harmonics=10):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description='Spectrum of coherently sampled held outputs: SNDR, THD, SFDR and the gain at the fundamental.')
     parser.add_argument("--file", default="samples.txt", help="relative to $SIGNOFF_DIR, or a path")
     parser.add_argument("--samples", type=int, default=128)
     parser.add_argument("--bin", type=int, default=15, help="signal bin (15 for 4.6875 MHz at 40 MS/s)")

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Common-mode error of each CMFB-held node, at the end of a track phase and of a hold phase."""
-
 import argparse
 import sys
 
@@ -24,7 +22,7 @@ def errors(table, track_end, hold_end):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description='Common-mode error of each CMFB-held node, at the end of a track phase and of a hold phase.')
     parser.add_argument("--file", default="startup.txt")
     parser.add_argument("--track-end", type=float, default=2987.4e-9, help="just before a falling clock edge (s)")
     parser.add_argument("--hold-end", type=float, default=2999.9e-9, help="just before a rising clock edge (s)")

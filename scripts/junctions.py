@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Write as, ad, ps and pd on every sg13_lv MOS line from its w and ng, by the kit's own finger rule."""
-
 import re
 import sys
 

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Run one ngspice deck at one corner of the locked table, for block work outside signoff."""
-
 import argparse
 import os
 import subprocess
@@ -36,7 +34,7 @@ def header(corner, seed):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description='Run one ngspice deck at one corner of the locked table, for block work outside signoff.')
     parser.add_argument("deck")
     parser.add_argument("--corner", default="typical")
     parser.add_argument("--run", help="run folder (default build/runs/DECK/CORNER)")

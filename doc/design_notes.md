@@ -57,7 +57,7 @@ The unit transconductor gives 0.39 mS at typical, 0.34 mS at slow_hot and 0.45 m
 
 ## Op-amp (th_amp)
 
-A PMOS pair (64/0.24 um) on a PMOS tail drives cascoded NMOS loads. A small cross-coupled NMOS pair with its own tail cancels part of the first-stage conductance for about 4 dB more gain. The second stage is NMOS at L = 0.13 um with PMOS sources, compensated by a Miller capacitor and a nulling resistor. The CMFB senses the outputs through rppd and cmim and drives a correction current into the tail node. Its sense-side load is a mirror at DC and a diode above 3 MHz, so it has no DC offset and no slow pole near its crossover.
+A PMOS pair (64/0.24 um) on a PMOS tail drives cascoded NMOS loads. A small cross-coupled NMOS pair with its own tail cancels part of the first-stage conductance for about 4 dB more gain. The second stage is NMOS at L = 0.13 um with PMOS sources, compensated by a Miller capacitor and a nulling resistor. The CMFB senses the outputs through rppd and cmim and drives a correction current into the cascode sources of the first-stage loads. Its sense-side load is a mirror at DC and a diode above 3 MHz, so it has no DC offset and no slow pole near its crossover.
 
 | Corner | Current | DC gain | Loop unity gain, track / hold fixture | Output CM error |
 |---|---|---|---|---|
