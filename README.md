@@ -29,7 +29,7 @@ Every figure below is from the schematic (no block is drawn yet), simulated by `
 | offset after calibration, worst of 4 samples | at most 2 mV | 0.50 | 0.54 | 0.49 | 1.23 | met |
 | offset before trim, worst of 4 samples | printed | 19.1 | 15.8 | 18.9 | 21.0 | printed |
 | calibration time | at most 2000 ns | 1425.5 | 1425.5 | 1425.5 | 1425.4 | met |
-| tone at the G_min gates during the search (project row) | at most 0.05 mV | 0.00006 | | | | met at typical (`signoff sim ... offset --corner typical`, the other corners come with CI) |
+| tone at the G_min gates during the search (project row) | at most 0.05 mV | 0.00006 | 0.00006 | 0.00007 | 0.00012 | met |
 | model agreement | at most 3 dB | | | | | model not built yet |
 | noise, .noise in track plus 2kT/C_H | at most 200 uV (stretch) | 873 | | | | missed, stretch |
 | logic bench, reset test, flow | 0 failures, no negative slack | | | | | not built yet |
@@ -84,4 +84,4 @@ Wall times of each testbench in the same `signoff run`, with eight runs in paral
 | offset with d_cosim (1.95 us), per sample | 177 s | 177 s (typical) |
 | noise (typical only) | 6 s | 6 s (typical) |
 
-The whole `signoff run` took 8 min 38 s, and the whole of `.ci/run` CI_TIME.
+The whole `signoff run` took 8 min 38 s. The whole of `.ci/run` in a fresh clone with an empty HOME took 8 min 30 s (510 s by its own count), package installs and tests included.
