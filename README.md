@@ -84,4 +84,4 @@ Wall times of each testbench in the same `signoff run`, with eight runs in paral
 | offset with d_cosim (1.95 us), per sample | 177 s | 177 s (typical) |
 | noise (typical only) | 6 s | 6 s (typical) |
 
-The whole `signoff run` took 8 min 38 s. The whole of `.ci/run` in a fresh clone with an empty HOME took 8 min 30 s (510 s by its own count), package installs and tests included.
+The whole `signoff run` took 8 min 38 s. The whole of `.ci/run` in a fresh clone with an empty HOME took 8 min 30 s and 9 min 32 s in two runs, package installs and tests included.
