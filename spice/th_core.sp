@@ -12,8 +12,8 @@ XC2 vgn chn cap_cmim w=23u l=23u ; matched to XC1
 Xsteer xp xn vgp vgn clk vscm sp sn ssp ssn ibx ibcg vdd vss th_steer
 
 * FEEDBACK NETWORKS
-* The feedback divider is the input divider with its switch held closed, so both
-* paths carry the same series resistance.
+* The feedback divider is the input divider with its gate switches held closed, so
+* both paths have the same tap response.
 Xshift fbp fbn mfbp mfbn vss vdd vss th_shift
 Xlead fbp fbn mffp mffn vdd vss th_lead
 

@@ -26,7 +26,7 @@ XM10 sn ibs vss vss sg13_lv_nmos w=120u l=2u ng=8 as=27.3p ad=22.8p ps=153.6u pd
 
 * S COMMON-MODE LOOP
 * Two PMOS pairs compare each S with vscm. The vscm halves feed the diode that
-* drives the trim sinks, so a high S draws more current. The S nodes (sp, sn)
+* drives the CMFB sinks, so a high S draws more current. The S nodes (sp, sn)
 * and the sensing gates (ssp, ssn) are joined outside, where the loop can be
 * opened.
 XM11 ta ibx vdd vdd sg13_lv_pmos w=28u l=0.75u ng=2 as=9.52p ad=5.32p ps=57.36u pd=28.76u ; 53 uA tail

@@ -42,6 +42,8 @@ The unit transconductor gives 0.39 mS at typical, 0.34 mS at slow_hot and 0.45 m
 
 ## Failures and fixes
 
+Unless a testbench or corner is named, the figures in this list are schematic figures at typical from `scripts/ngrun.py` runs of the whole channel. The runs with an ideal integrator in place of th_amp were exploration decks that are not kept.
+
 - **Feedback divider pole.** With pairs of 40/0.5 um the three G_mfb units put about 0.2 pF on the 3 kohm tap of th_shift. The tap lagged by 22 degrees at 100 MHz, and the track loop (with an ideal integrator in place of th_amp) had 60 degrees at 106 MHz. We cut the pair to 20/0.25 um at the same W/L. The tap now lags 9 degrees at 100 MHz, and the offset cost is about 3.8 mV sigma over nine units.
 - **Lead too weak.** With an 86 fF lead capacitor, the two G_mff gates (about 40 fF) formed a capacitive divider with it, and th_lead gave only 10 degrees of lead at 100 MHz. We raised the capacitor to 123 fF, three times the gate load, with an 8.4 kohm leg for a zero at 154 MHz.
 - **Sources at X out of saturation.** At 0.2 V of VDS the PMOS sources at X had a VDSAT of 0.197 V and an output conductance of 1.05 mS against 4.3 mS of cascode gm, so a fifth of the error current was lost in them. The loop crossed at 106 MHz instead of about 150 MHz. We moved X to VDD - 0.3 V, where the conductance is 0.42 mS and the crossover 126 MHz with the ideal integrator. The headroom of the G_mff pair still holds at fast_cold.
@@ -53,6 +55,7 @@ The unit transconductor gives 0.39 mS at typical, 0.34 mS at slow_hot and 0.45 m
 - **Input divider mismatch left after calibration.** With the switches on the gate side, the input divider is outside the calibration. With legs of 2/45 um rppd the taps spread by 0.46 mV sigma (16 seeds), and the offset bench gave 0.75 to 1.96 mV after trim at typical against the 2 mV row. The legs are now 8/180 um at the same 5.9 kohm (0.10 mV sigma). Their own capacitance put the tap pole near 300 MHz, so a 236 fF capacitor across each input leg makes the divider a compensated attenuator (flat to 1 GHz, -0.5 degrees at 120 MHz with the three G_mfb gates). The feedback copy gains phase from it, and the track loop went from 67 to 75 degrees at typical. The offset after trim is now 0.08 to 0.80 mV at typical.
 - **Hold latch at slow_cold.** After the supply ramp at slow_cold the outputs swung between the rails every 300 ns. In hold VG floats, so a rise of the output common mode lifts VG through C_H, and with 0.17 V of tail headroom the PMOS pair starves. The CMFB pushed its correction into the tail, where it can do nothing once the pair is off, and the outputs ran to VDD. The correction now goes into the cascode sources of the first-stage loads, where it pulls the outputs down whatever the pair does. That moved current out of the pair and dropped the amplifier loop to 430 MHz at slow_hot, so the tail went from 78 to 130 um and the loads from 108 to 123 um. The amplifier now takes 2.2 mA, over its 2.0 mA budget, with 63 to 78 degrees and 650 to 1190 MHz in hold, and every start-up ends within 4.2 mV of its reference.
 - **Settling is closest at slow_hot.** The compensated divider removed the lag that had sped up the closed loop, and the step now settles with one pole near the crossover. At slow_hot the crossover is 95 MHz (unit gm 12 % low, C_H 10 % high, and about 10 % of the error current lost in the sources at X), the tail time constant is 1.5 ns and the error at 12.5 ns is 0.21 mV against 0.5 mV, the least margin of any row.
+- **Offset testbench too slow.** The first offset testbench (2.3 us with a 100 ps step limit) took 3 min 50 s at typical, over the 3-minute aim for a whole-circuit run. Reset now ends at 200 ns, one tone period is averaged after calibration instead of two, and the step limit is 400 ps, which gave the same offsets to 0.1 uV. It now takes about 2 min 50 s.
 - **Operating point at slow_cold.** The DC solution failed at slow_cold (gmin and source stepping), and ngspice fell back to a transient operating point in the tone, settling and offset benches. The dump node floats in track, where both hold switches are off. Two long NMOS keepers (0.15/20 um, about 1 Mohm) now tie it to the S nodes, and the operating point converges directly at every corner.
 
 ## Op-amp (th_amp)
