@@ -3,9 +3,9 @@ CONFIG := signoff/banhold.toml
 CORNER ?= typical
 JOBS := $(shell nproc)
 
-.PHONY: all tone sim test test-python signoff char clean
+.PHONY: all tone sim test test-python signoff char crossings layout extract layout-png clean
 
-all: build/th_cal.vvp
+all: build/th_cal.vvp extract
 
 include tests/rtl/Makefile.inc
 
@@ -27,9 +27,34 @@ test-python:
 signoff: all
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
 
-# BLOCK DECKS AT ONE CORNER
-char:
-	for deck in vgs gm_unit bias_op; do $(PYTHON) scripts/ngrun.py benches/blocks/$$deck.sp --corner $(CORNER) || exit 1; done
+# BLOCK DECKS AT ONE CORNER, e.g. make char CORNER=slow_hot
+BLOCK_DECKS := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
+
+char: all
+	signoff sim $(CONFIG) $(BLOCK_DECKS) --corner $(CORNER) -j $(JOBS) --out build/char/$(CORNER)
+
+# CROSSINGS OF THE RANGES, outside CI
+crossings: all
+	$(PYTHON) scripts/crossings.py
+
+# LAYOUT AND EXTRACTION
+# Magic runs in build/layout and leaves its files there. A Tcl error stops the
+# script before the GDS is written, so the check below catches it.
+CORE_SCHEMATIC := spice/th_core.sp spice/th_amp.sp spice/th_steer.sp spice/th_lead.sp spice/th_shift.sp
+
+layout:
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ../../layout/th_core.tcl < /dev/null > magic.log 2>&1
+	test -s build/layout/th_core.gds || { grep -i error build/layout/magic.log; exit 1; }
+
+# Both configurations simulate the folded netlist, one device for each of the schematic's.
+extract: layout
+	rm -rf build/extracted && mkdir -p build/extracted
+	signoff extract layout/extract.toml th_core --to build/extracted
+	$(PYTHON) scripts/merge_fingers.py build/extracted/th_core.spice $(CORE_SCHEMATIC) --out build/extracted/th_core.folded.spice
+
+layout-png: layout
+	$${PYTHON_EXE:-python3} scripts/layout_png.py build/layout/th_core.gds doc/th_core_layout.png
 
 clean:
 	rm -rf build spec

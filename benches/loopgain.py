@@ -8,6 +8,8 @@ import numpy as np
 from measure import MeasureError, emit, read_table, run_file
 
 VECTORS = ["xd", "yd", "izd"]
+LOW_PHASE_LIMIT = 90.0  # degrees from 0 at the lowest frequency
+FALLBACK = "Transient op started"
 
 
 def loop_gain(voltage_run, current_run):
@@ -27,28 +29,45 @@ def loop_gain(voltage_run, current_run):
 
 
 def margin(frequency, gain):
-    """Phase margin at each downward unity crossing; the worst one counts.
+    """Phase margin at each unity crossing; the worst one counts.
 
-    The phase at a crossing is taken in (-360, 0] degrees. A common-mode loop can
-    lead by more than 90 degrees at low frequency, so no unwrapping from there.
+    The margin at a crossing is 180 degrees less the phase's distance from 0,
+    taken in (-180, 180]. A loop that another loop holds down at low frequency
+    rises through one before it falls, so upward crossings count too. A loop
+    whose phase at the lowest frequency lies more than 90 degrees from 0 is
+    refused, because a plant with a right-half-plane pole gives the same
+    crossings whether the closed loop is stable or not.
     """
     magnitude = np.abs(gain)
-    if magnitude[0] <= 1:
-        raise MeasureError(f"loop gain is {magnitude[0]:.3g} at {frequency[0]:.3g} Hz, below one already")
+    low_phase = math.degrees(np.angle(gain[0]))
+    if abs(low_phase) > LOW_PHASE_LIMIT:
+        raise MeasureError(f"loop gain has a phase of {low_phase:.0f} degrees at {frequency[0]:.3g} Hz, so its plant "
+                           "changes sign near DC (a right-half-plane pole) and no margin can be read")
+    if magnitude[-1] >= 1:
+        raise MeasureError(f"loop gain stays above one up to {frequency[-1]:.3g} Hz")
     crossings = []
     for index in range(len(frequency) - 1):
-        if magnitude[index] > 1 >= magnitude[index + 1]:
+        if (magnitude[index] - 1) * (magnitude[index + 1] - 1) < 0 or magnitude[index + 1] == 1:
             low, high = math.log(magnitude[index]), math.log(magnitude[index + 1])
             share = low / (low - high)
             crossing = math.exp(math.log(frequency[index]) + share * math.log(frequency[index + 1] / frequency[index]))
             first = np.angle(gain[index])
             step = np.angle(gain[index + 1] / gain[index])
             angle = math.degrees(first + share * step)
-            angle = -((-angle) % 360.0)
-            crossings.append((180 + angle, crossing))
+            angle = (angle + 180.0) % 360.0 - 180.0
+            crossings.append((180 - abs(angle), crossing))
     if not crossings:
-        raise MeasureError(f"loop gain stays above one up to {frequency[-1]:.3g} Hz")
+        raise MeasureError(f"loop gain is {magnitude[0]:.3g} at {frequency[0]:.3g} Hz and never reaches one")
     return min(crossings)
+
+
+def check_log(path):
+    """Fail on a run whose operating point needed ngspice's transient fallback."""
+    if not path.is_file():
+        raise MeasureError(f"no simulator log {path}")
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        if FALLBACK in line:
+            raise MeasureError(f"{path}:{number}: an operating point needed the transient fallback")
 
 
 def measure(name):
@@ -74,17 +93,19 @@ def x_pole(name, low, high):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Loop gain by Middlebrook's double injection, with crossover and phase margin of each loop.")
-    parser.add_argument("--loops", default="track,amp,cmfb_amp_track,cmfb_amp_hold,cmfb_steer_track,cmfb_steer_hold")
+    parser.add_argument("--loops", default="track,amp,cmfb_amp_track,cmfb_amp_hold,cmfb_load_track,cmfb_load_hold,cmfb_steer_track,cmfb_steer_hold")
     parser.add_argument("--x-band", default="1.5e9,3e9", help="band for the X admittance fit (Hz)")
+    parser.add_argument("--log", default="run.log", help="ngspice's log of the run, read for the transient fallback")
     args = parser.parse_args(argv)
     try:
+        check_log(run_file(args.log))
         found = {name: measure(name) for name in args.loops.split(",")}
         figures = {}
         for row in ("track", "amp"):
             if row in found:
                 figures[f"pm_{row}_deg"] = found[row][0]
                 figures[f"fc_{row}_mhz"] = found[row][1] / 1e6
-        for row in ("cmfb_amp", "cmfb_steer"):
+        for row in ("cmfb_amp", "cmfb_load", "cmfb_steer"):
             states = [found[name] for name in found if name.startswith(row + "_")]
             if states:
                 figures[f"pm_{row}_deg"] = min(states)[0]

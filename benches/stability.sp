@@ -17,7 +17,7 @@ Xhi hi vdd 0 sg13g2_tiehi
 Xlo lo vdd 0 sg13g2_tielo
 Xcmpload cmp_load cmp_q vdd 0 sg13g2_buf_1
 
-Xdut vinp vinn voutp voutn fbp fbn chp chn acmo acmi sp sn ssp ssn clk ibias lo lo lo cmp_q hi lo lo lo lo lo vdd 0 th_open
+Xdut vinp vinn voutp voutn fbp fbn chp chn acmo acmi lcmo lcmi sp sn ssp ssn clk ibias lo lo lo cmp_q hi lo lo lo lo lo vdd 0 th_open
 Clp voutp 0 0.5p
 Cln voutn 0 0.5p
 
@@ -34,6 +34,8 @@ Ichp 0 chp dc 0 ac 0
 Ichn 0 chn dc 0 ac 0
 Vacm acmo acmi dc 0 ac 0
 Iacm 0 acmi dc 0 ac 0
+Vlcm lcmo lcmi dc 0 ac 0
+Ilcm 0 lcmi dc 0 ac 0
 Vssp sp ssp dc 0 ac 0
 Vssn sn ssn dc 0 ac 0
 Issp 0 ssp dc 0 ac 0
@@ -42,11 +44,6 @@ Issn 0 ssn dc 0 ac 0
 * X admittance probe
 Ixp 0 xdut.xp dc 0 ac 0
 Ixn 0 xdut.xn dc 0 ac 0
-
-* VG has no DC path in hold. These keep it at the S level for the operating point
-* and are far below every loop in frequency.
-Rvgp xdut.xcore.vgp xdut.vscm 1g
-Rvgn xdut.xcore.vgn xdut.vscm 1g
 
 .control
 set wr_singlescale
@@ -87,6 +84,20 @@ let yd = v(acmo)
 let izd = i(vacm)
 wrdata cmfb_amp_track_i.txt xd yd izd
 alter @iacm[acmag] = 0
+alter @vlcm[acmag] = 1
+ac dec 20 10k 10g
+let xd = v(lcmi)
+let yd = v(lcmo)
+let izd = i(vlcm)
+wrdata cmfb_load_track_v.txt xd yd izd
+alter @vlcm[acmag] = 0
+alter @ilcm[acmag] = 1
+ac dec 20 10k 10g
+let xd = v(lcmi)
+let yd = v(lcmo)
+let izd = i(vlcm)
+wrdata cmfb_load_track_i.txt xd yd izd
+alter @ilcm[acmag] = 0
 alter @vssp[acmag] = 0.5
 alter @vssn[acmag] = 0.5
 ac dec 20 10k 10g
@@ -150,6 +161,20 @@ let yd = v(acmo)
 let izd = i(vacm)
 wrdata cmfb_amp_hold_i.txt xd yd izd
 alter @iacm[acmag] = 0
+alter @vlcm[acmag] = 1
+ac dec 20 10k 10g
+let xd = v(lcmi)
+let yd = v(lcmo)
+let izd = i(vlcm)
+wrdata cmfb_load_hold_v.txt xd yd izd
+alter @vlcm[acmag] = 0
+alter @ilcm[acmag] = 1
+ac dec 20 10k 10g
+let xd = v(lcmi)
+let yd = v(lcmo)
+let izd = i(vlcm)
+wrdata cmfb_load_hold_i.txt xd yd izd
+alter @ilcm[acmag] = 0
 alter @vssp[acmag] = 0.5
 alter @vssn[acmag] = 0.5
 ac dec 20 10k 10g

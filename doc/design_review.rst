@@ -123,3 +123,69 @@ second reading of the plan (row S1) came after the first circuits existed.
      - ``offset.offset_after_mv``, run with a full-scale tone at the pins, and
        the project's row ``input_short`` on ``offset.short_leak_mv``, the tone
        that reaches the G_min gates while the search runs
+   * - C1
+     - The untrimmed output offset is 9.9 mV sigma at typical (40 seeds) and
+       the comparator adds 4.4 mV, so a search sees about 12 mV sigma against
+       +-32 mV of range, about 2.6 sigma. Roughly one channel in a hundred or
+       two would clip and miss the 2 mV offset row, which four seeds cannot
+       show.
+     - serious
+     - The trim step no longer follows VDD. Two thirds of the DAC current come
+       from the bias line and a third from VDD/4 across an rppd, so the step is
+       1.24 to 1.49 mV over the corners (was 0.88 to 1.19 mV). The sources at X
+       are ten units a side, because the kit draws one length error for each
+       instance. The residual after trim is at most one step, 1.47 mV, against
+       the 2 mV row.
+     - The project's rows ``trim_range`` (sigma of 4.5 times the root mean
+       square of the two searches over the 31.5 codes to either end, at most 1)
+       and ``trim_margin`` (codes left by the farther search), 30 fixed seeds at
+       every corner, and ``offset.offset_after_mv`` for the residual
+   * - C2
+     - The CMFB tail of th_amp had VDS - VDSAT of -4 mV at typical, -91 mV at
+       slow_hot and -71 mV at slow_cold.
+     - serious
+     - The tail has its own bias line from a diode at its density, and at
+       84/0.5 um it runs near its weak-inversion floor. Every device meant to
+       be saturated is now judged, and the ones meant for triode are named in
+       the testbench with their reason.
+     - The project's row ``headroom``, the least VDS - VDSAT over every MOS of
+       the channel at 0 and +-0.25 V, at every corner
+   * - C3
+     - In hold the op-amp's common-mode loop read a gain of about 332 at 177
+       degrees at 10 kHz. Output common mode moved the floating VG through C_H
+       and starved the PMOS pair (a right-half-plane pole), and the margin
+       script printed 64.8 degrees for it.
+     - serious
+     - The first-stage loads are replicas of the output NMOS with their gates at
+       the common mode of the first-stage outputs, so the first stage has a low
+       common-mode impedance. The cross-coupled pair is gone. The inner loop
+       now has a gain of 0.11 to 0.27, and the CMFB loop in hold starts near 0
+       degrees. The margin script fails when the phase at its lowest frequency
+       is more than 90 degrees from 0.
+     - ``stability.pm_cmfb_load_deg`` (project row ``pm_cmfb_load``), the
+       project's rows ``clock_stop_sample`` and ``clock_stop_cm``, and a unit
+       test on a loop with a right-half-plane pole
+   * - C4
+     - At ff, 1.08 V, 105 C the hold-state AC runs of the stability bench
+       converged only through ngspice's transient fallback.
+     - minor
+     - Two long NMOS keepers (0.15/20 um, gate at VDD) tie VG to S, as the dump
+       keepers do, so VG has a DC path in hold. The bench fails when a log
+       shows the transient fallback.
+     - ``stability`` at every corner and at the crossings
+   * - C5
+     - A second corner runner wrote its own library lines and left some out.
+     - minor
+     - Each block deck is a bench of ``signoff/banhold.toml`` with no row, and
+       the runner is gone.
+     - ``make char``
+   * - C6
+     - At 105 C the rppd model printed hundreds of "greater than vmax" warnings
+       a run.
+     - minor
+     - None needed. The warning fires only beyond the model's default vmax of
+       9.9e9 V, which only a diverging Newton iterate of an operating point
+       reaches. In the final sign-off run it never appears inside a transient
+       after its initial solution, and no resistor is near its rating in a
+       converged operating point.
+     - The design notes

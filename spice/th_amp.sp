@@ -1,4 +1,4 @@
-.subckt th_amp inp inn outp outn vcm ib acmo acmi vdd vss
+.subckt th_amp inp inn outp outn vcm ib acmo acmi lcmo lcmi vdd vss
 
 * BIAS
 XMbias ib ib vss vss sg13_lv_nmos w=24u l=1u ng=8 as=5.46p ad=4.56p ps=33.64u pd=27.04u ; 50 uA input diode, long L for the mirrors
@@ -12,10 +12,10 @@ XModiode vbo vbo vdd vdd sg13_lv_pmos w=12u l=0.5u ng=4 as=3.18p ad=2.28p ps=20.
 * mode, a positive loop that takes 3 to 4 degrees from the CMFB margin.
 XCbp vbp vdd cap_cmim w=18.26u l=18.26u ; 1 pF bypass on the tail bias
 
-* cascode bias, VGS plus 0.2 V
+* cascode bias, VGS plus 0.18 V
 XMcbsrc vcn vbp vdd vdd sg13_lv_pmos w=6u l=0.5u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; 16 uA for the cascode bias
-XMcbdiode vcn vcn rcb vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u ; cascode VGS
-XRcb rcb vss vss rppd w=0.5u l=32u ; 0.2 V under the cascode diode
+XMcbdiode vcn vcn rcb vss sg13_lv_nmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u ; cascode VGS, at the density of the cascodes
+XRcb rcb vss vss rppd w=0.5u l=28.8u ; 0.18 V under the cascode diode, split between the loads at ss and the cascodes at ff, 105 C
 
 * INPUT STAGE
 XMtail ts vbp vdd vdd sg13_lv_pmos w=130u l=0.5u ng=44 as=25.59p ad=24.7p ps=153.2u pd=146.7u ; 0.34 mA, 0.17 V of headroom at slow_cold
@@ -23,17 +23,18 @@ XMinp d1p inp ts ts sg13_lv_pmos w=64u l=0.24u ng=16 as=13.36p ad=12.16p ps=78.6
 XMinn d1n inn ts ts sg13_lv_pmos w=64u l=0.24u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u ; matched to XMinp
 
 * cascoded loads
-XMcascp d1p vcn c1p vss sg13_lv_nmos w=24u l=0.13u ng=8 as=5.46p ad=4.56p ps=33.64u pd=27.04u ; short cascode, 0.17 mA
-XMcascn d1n vcn c1n vss sg13_lv_nmos w=24u l=0.13u ng=8 as=5.46p ad=4.56p ps=33.64u pd=27.04u ; matched to XMcascp
-XMloadp c1p ib vss vss sg13_lv_nmos w=123u l=1u ng=41 as=23.82p ad=23.82p ps=141.9u pd=141.9u ; 0.26 mA, long L for gain and matching
-XMloadn c1n ib vss vss sg13_lv_nmos w=123u l=1u ng=41 as=23.82p ad=23.82p ps=141.9u pd=141.9u ; matched to XMloadp
-
-* The cross-coupled pair cancels part of the differential conductance at d1p/d1n and adds
-* about 4 dB of gain. Its tail keeps it out of the common mode. It stays well below the
-* cancelling point at every corner, so the first stage cannot latch.
-XMcrossp d1p d1n xs vss sg13_lv_nmos w=1.5u l=1u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; 3 uA, well short of the latching point
-XMcrossn d1n d1p xs vss sg13_lv_nmos w=1.5u l=1u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; matched to XMcrossp
-XMcrosst xs ib vss vss sg13_lv_nmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; own tail keeps the pair out of the common mode
+* The load gates take the common mode of d1p and d1n, so the first stage has a low
+* common-mode impedance and a high differential one. In hold VG floats and follows the
+* output common mode through C_H, and the tail current moves with it. Into current-source
+* loads that made a positive common-mode loop with a gain of 17 to 47. The loads are
+* replicas of the output NMOS, so they settle where the output stage needs its gate.
+* lcmo and lcmi are one net in use, and the stability testbench opens this loop there.
+XMcascp d1p vcn c1p vss sg13_lv_nmos w=48u l=0.13u ng=16 as=10.02p ad=9.12p ps=60.68u pd=54.08u ; short cascode, 0.17 mA, wide for a low VDSAT at ff and 105 C
+XMcascn d1n vcn c1n vss sg13_lv_nmos w=48u l=0.13u ng=16 as=10.02p ad=9.12p ps=60.68u pd=54.08u ; matched to XMcascp
+XMloadp c1p lcmi vss vss sg13_lv_nmos w=45u l=0.13u ng=9 as=9.3p ad=9.3p ps=53.72u pd=53.72u ; output NMOS fingers at 0.37 of its width
+XMloadn c1n lcmi vss vss sg13_lv_nmos w=45u l=0.13u ng=9 as=9.3p ad=9.3p ps=53.72u pd=53.72u ; matched to XMloadp
+XRcmp d1p lcmo vss rppd w=0.5u l=57.5u ; 30 kohm, a third of the differential load of the first stage
+XRcmn d1n lcmo vss rppd w=0.5u l=57.5u ; matched to XRcmp
 
 * OUTPUT STAGE
 XMoutnp outp d1p vss vss sg13_lv_nmos w=120u l=0.13u ng=24 as=24.3p ad=22.8p ps=139.7u pd=129.1u ; 0.8 mA at L = 0.13 um for the second pole
@@ -54,15 +55,17 @@ XRsp outp vs vss rppd w=0.5u l=38.46u ; common-mode sense, light on the output
 XRsn outn vs vss rppd w=0.5u l=38.46u ; matched to XRsp
 XCsp outp vs cap_cmim w=8.16u l=8.16u ; sense bypass for speed
 XCsn outn vs cap_cmim w=8.16u l=8.16u ; matched to XCsp
-XMsense acmo vs ct vss sg13_lv_nmos w=5u l=0.35u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u ; CMFB pair, 41 uA
-XMref pd vcm ct vss sg13_lv_nmos w=5u l=0.35u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u ; CMFB pair, gate at vcm
-XMcmtail ct ib vss vss sg13_lv_nmos w=42u l=1u ng=14 as=8.88p ad=7.98p ps=53.92u pd=47.32u ; 84 uA CMFB tail
-XMcmdiode pd pd vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; CMFB load diode
+XMsense acmo vs ct vss sg13_lv_nmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u ; CMFB pair at 1 uA/sq and long L, so its VGS leaves the tail its VDSAT at 0.54 V
+XMref pd vcm ct vss sg13_lv_nmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u ; matched to XMsense, gate at vcm
+XMcmtail ct vbt vss vss sg13_lv_nmos w=84u l=0.5u ng=14 as=17.76p ad=15.96p ps=101.9u pd=89.32u ; 84 uA CMFB tail at 0.5 uA/sq, VDSAT near its weak-inversion floor
+XMcmsrc vbt vbp vdd vdd sg13_lv_pmos w=6u l=0.5u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; 16 uA for the CMFB tail bias, as XMcbsrc
+XMcmbias vbt vbt vss vss sg13_lv_nmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; tail diode at the tail's density
+XMcmdiode pd pd vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u ; CMFB load diode, at the density of XMcmoutp so that pd and acmo sit alike
 
 * The load on the sense side mirrors the diode through Rpd at DC and becomes a diode through
 * Cpd above 3 MHz. The pair is then a high-gain OTA at DC, which removes the offset that a
 * fixed load-current split would leave, and a fast diode-loaded stage at the crossover.
-XMcmload acmo pg vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; mirror at DC, diode above 3 MHz
+XMcmload acmo pg vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u ; mirror at DC, diode above 3 MHz
 XRpd pg pd vss rppd w=0.5u l=97u ; sets the 3 MHz corner with XCpd
 XCpd acmo pg cap_cmim w=24.5u l=24.5u ; sets the 3 MHz corner with XRpd
 

@@ -1,4 +1,4 @@
-.subckt th_open vinp vinn voutp voutn fbp fbn chp chn acmo acmi sp sn ssp ssn clk ibias cal cmp_clk cmp_swap cmp_q
+.subckt th_open vinp vinn voutp voutn fbp fbn chp chn acmo acmi lcmo lcmi sp sn ssp ssn clk ibias cal cmp_clk cmp_swap cmp_q
 + trim5 trim4 trim3 trim2 trim1 trim0 vdd vss
 
 * BIAS
@@ -21,7 +21,7 @@ Xmff1 mffp mffn xn xp ibias vss th_gm
 Xmff2 mffp mffn xn xp ibias vss th_gm
 
 * CORE
-Xcore xp xn voutp voutn fbp fbn chp chn acmo acmi sp sn ssp ssn mfbp mfbn mffp mffn clk vscm vcm ibamp ibx ibcg
+Xcore xp xn voutp voutn fbp fbn chp chn acmo acmi lcmo lcmi sp sn ssp ssn mfbp mfbn mffp mffn clk vscm vcm ibamp ibx ibcg
 + vdd vss th_core
 
 * TRIM

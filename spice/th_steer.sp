@@ -1,28 +1,55 @@
 .subckt th_steer xp xn vgp vgn clk vscm sp sn ssp ssn ibx ibcg vdd vss
 
 * X SOURCE REFERENCE
-* The reference source sees the same VDS as the sources at X, through a scaled copy
-* of the cascode, so the 32.5:1 ratio holds at 0.3 V of headroom.
-XM1 xr ibx vdd vdd sg13_lv_pmos w=28u l=0.75u ng=2 as=9.52p ad=5.32p ps=57.36u pd=28.76u ; 1/32.5 of a source at X
-XM2 ibx ibcg xr vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; cascode copy at the CG density
+* A plain diode. A cascode copy under it would need VSG of XM1 above the X drop plus
+* its own VDSAT, which fails at ff, 1.08 V and 105 C. The diode's VDS is 0.1 to 0.2 V
+* above that of the sources, a small error in the X current that the S loop absorbs.
+XM1 ibx ibx vdd vdd sg13_lv_pmos w=28u l=0.75u ng=2 as=9.52p ad=5.32p ps=57.36u pd=28.76u ; 1/32.5 of a source at X
 
 * CASCODE GATE
-* X sits 0.3 V below VDD at every corner: the drop across XR1 at 50 uA, plus the
-* VSG of a cascode copy, puts the cascode gate there.
-XR1 vdd r vss rppd w=2u l=45u b=0 ; 5.9 kohm, 0.3 V at 50 uA
-XM3 ibcg ibcg r vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 1/10 of a cascode
+* X sits 0.25 V below VDD at every corner: the drop across XR1 at 50 uA, plus the
+* VSG of a cascode copy, puts the cascode gate there. The drop splits the headroom
+* between the sources at X (ss, 105 C) and the G_mff pairs (ff, 1.08 V, 105 C).
+XR1 vdd r vss rppd w=2u l=37.5u b=0 ; 4.9 kohm, 0.25 V at 50 uA
+XM3 ibcg ibcg r vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; 1/10 of a cascode
 
 * SOURCES AT X
-XM4 xp ibx vdd vdd sg13_lv_pmos w=900u l=0.75u ng=60 as=175.5p ad=171p ps=953.4u pd=922.8u ; 1.625 mA, 1.4 uA/sq for 0.2 V headroom, 675 um2
-XM5 xn ibx vdd vdd sg13_lv_pmos w=900u l=0.75u ng=60 as=175.5p ad=171p ps=953.4u pd=922.8u ; matched to XM4
+* Each source is ten separate units. The kit draws one length error for each instance,
+* whatever its finger count, and as one device that error set most of their mismatch.
+XM4A xp ibx vdd vdd sg13_lv_pmos w=90u l=0.75u ng=6 as=21.6p ad=17.1p ps=122.9u pd=92.28u ; a tenth of 1.625 mA, 1.4 uA/sq for 0.2 V headroom, 675 um2 in all
+XM4B xp ibx vdd vdd sg13_lv_pmos w=90u l=0.75u ng=6 as=21.6p ad=17.1p ps=122.9u pd=92.28u ; as XM4A
+XM4C xp ibx vdd vdd sg13_lv_pmos w=90u l=0.75u ng=6 as=21.6p ad=17.1p ps=122.9u pd=92.28u ; as XM4A
+XM4D xp ibx vdd vdd sg13_lv_pmos w=90u l=0.75u ng=6 as=21.6p ad=17.1p ps=122.9u pd=92.28u ; as XM4A
+XM4E xp ibx vdd vdd sg13_lv_pmos w=90u l=0.75u ng=6 as=21.6p ad=17.1p ps=122.9u pd=92.28u ; as XM4A
+XM4F xp ibx vdd vdd sg13_lv_pmos w=90u l=0.75u ng=6 as=21.6p ad=17.1p ps=122.9u pd=92.28u ; as XM4A
+XM4G xp ibx vdd vdd sg13_lv_pmos w=90u l=0.75u ng=6 as=21.6p ad=17.1p ps=122.9u pd=92.28u ; as XM4A
+XM4H xp ibx vdd vdd sg13_lv_pmos w=90u l=0.75u ng=6 as=21.6p ad=17.1p ps=122.9u pd=92.28u ; as XM4A
+XM4I xp ibx vdd vdd sg13_lv_pmos w=90u l=0.75u ng=6 as=21.6p ad=17.1p ps=122.9u pd=92.28u ; as XM4A
+XM4J xp ibx vdd vdd sg13_lv_pmos w=90u l=0.75u ng=6 as=21.6p ad=17.1p ps=122.9u pd=92.28u ; as XM4A
+XM5A xn ibx vdd vdd sg13_lv_pmos w=90u l=0.75u ng=6 as=21.6p ad=17.1p ps=122.9u pd=92.28u ; matched to XM4A
+XM5B xn ibx vdd vdd sg13_lv_pmos w=90u l=0.75u ng=6 as=21.6p ad=17.1p ps=122.9u pd=92.28u ; matched to XM4A
+XM5C xn ibx vdd vdd sg13_lv_pmos w=90u l=0.75u ng=6 as=21.6p ad=17.1p ps=122.9u pd=92.28u ; matched to XM4A
+XM5D xn ibx vdd vdd sg13_lv_pmos w=90u l=0.75u ng=6 as=21.6p ad=17.1p ps=122.9u pd=92.28u ; matched to XM4A
+XM5E xn ibx vdd vdd sg13_lv_pmos w=90u l=0.75u ng=6 as=21.6p ad=17.1p ps=122.9u pd=92.28u ; matched to XM4A
+XM5F xn ibx vdd vdd sg13_lv_pmos w=90u l=0.75u ng=6 as=21.6p ad=17.1p ps=122.9u pd=92.28u ; matched to XM4A
+XM5G xn ibx vdd vdd sg13_lv_pmos w=90u l=0.75u ng=6 as=21.6p ad=17.1p ps=122.9u pd=92.28u ; matched to XM4A
+XM5H xn ibx vdd vdd sg13_lv_pmos w=90u l=0.75u ng=6 as=21.6p ad=17.1p ps=122.9u pd=92.28u ; matched to XM4A
+XM5I xn ibx vdd vdd sg13_lv_pmos w=90u l=0.75u ng=6 as=21.6p ad=17.1p ps=122.9u pd=92.28u ; matched to XM4A
+XM5J xn ibx vdd vdd sg13_lv_pmos w=90u l=0.75u ng=6 as=21.6p ad=17.1p ps=122.9u pd=92.28u ; matched to XM4A
 
 * CASCODES X TO S
-XM6 sp ibcg xp vdd sg13_lv_pmos w=40u l=0.13u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; 0.5 mA at 1.6 uA/sq, gm near 6 mS for the X pole
-XM7 sn ibcg xn vdd sg13_lv_pmos w=40u l=0.13u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; matched to XM6
+XM6A sp ibcg xp vdd sg13_lv_pmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; a quarter of 0.5 mA at 0.8 uA/sq, so the cascode gate stays 0.2 V above ground at 1.08 V
+XM6B sp ibcg xp vdd sg13_lv_pmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; as XM6A, four units for four length draws
+XM6C sp ibcg xp vdd sg13_lv_pmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; as XM6A, four units for four length draws
+XM6D sp ibcg xp vdd sg13_lv_pmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; as XM6A, four units for four length draws
+XM7A sn ibcg xn vdd sg13_lv_pmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; matched to XM6A
+XM7B sn ibcg xn vdd sg13_lv_pmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; matched to XM6A
+XM7C sn ibcg xn vdd sg13_lv_pmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; matched to XM6A
+XM7D sn ibcg xn vdd sg13_lv_pmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; matched to XM6A
 
 * MAIN SINKS AT S
-XM9 sp ibs vss vss sg13_lv_nmos w=120u l=2u ng=8 as=27.3p ad=22.8p ps=153.6u pd=123u ; 0.26 mA, 240 um2 for offset, its gate integrates
-XM10 sn ibs vss vss sg13_lv_nmos w=120u l=2u ng=8 as=27.3p ad=22.8p ps=153.6u pd=123u ; matched to XM9
+XM9 sp ibs vss vss sg13_lv_nmos w=240u l=4u ng=16 as=50.1p ad=45.6p ps=276.7u pd=246.1u ; 0.3 mA, 960 um2 for offset, its gate is the integrator's capacitor
+XM10 sn ibs vss vss sg13_lv_nmos w=240u l=4u ng=16 as=50.1p ad=45.6p ps=276.7u pd=246.1u ; matched to XM9
 
 * S COMMON-MODE LOOP
 * Two PMOS pairs compare each S with vscm. The vscm halves feed the diode that
@@ -37,8 +64,8 @@ XM15 da ssn tb vdd sg13_lv_pmos w=20u l=0.25u ng=2 as=6.8p ad=3.8p ps=41.36u pd=
 XM16 scmo vscm tb vdd sg13_lv_pmos w=20u l=0.25u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; matched to XM13
 XM17 da da vss vss sg13_lv_nmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; balances the other branch
 XM18 scmo scmo vss vss sg13_lv_nmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; 53 uA at balance
-XM19 sp scmo vss vss sg13_lv_nmos w=15u l=0.5u as=5.1p ad=5.1p ps=30.68u pd=30.68u ; 160 uA at balance, 0 to 320 uA
-XM20 sn scmo vss vss sg13_lv_nmos w=15u l=0.5u as=5.1p ad=5.1p ps=30.68u pd=30.68u ; matched to XM19
+XM19 sp scmo vss vss sg13_lv_nmos w=22u l=1u ng=2 as=7.48p ad=4.18p ps=45.36u pd=22.76u ; 180 uA at balance, 22 um2 for offset at the gm that the loop needs
+XM20 sn scmo vss vss sg13_lv_nmos w=22u l=1u ng=2 as=7.48p ad=4.18p ps=45.36u pd=22.76u ; matched to XM19
 
 * slow path
 * The main sink gate integrates the difference between the two diode currents, so
@@ -94,11 +121,5 @@ XM48 nt ck2 n2 vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd
 XM49 n2 ckd vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; NOR series pair
 XM50 trk nt vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; track gate driver, switch gates are 30 fF
 XM51 trk nt vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; twice the NMOS
-
-* WIRE ESTIMATES
-Cwsp sp vss 20f
-Cwsn sn vss 20f
-Cwxp xp vss 20f
-Cwxn xn vss 20f
 
 .ends th_steer

@@ -43,6 +43,10 @@ def write_runs(folder, name, frequency, gain):
             handle.write(f" {f:.9e} 0 0 0 0 -1.0 1e-12\n")
 
 
+def write_log(folder, text="Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"):
+    (Path(folder) / "run.log").write_text(text)
+
+
 def two_pole(frequency, dc, first, second):
     s = 2j * math.pi * frequency
     return dc / ((1 + s / (2 * math.pi * first)) * (1 + s / (2 * math.pi * second)))
@@ -71,6 +75,10 @@ class Simulated(unittest.TestCase):
         self.assertAlmostEqual(phase, want_phase, delta=0.1)
         self.assertAlmostEqual(crossover / want_crossover, 1.0, delta=0.005)
 
+    def test_right_half_plane_pole_is_refused(self):
+        with self.assertRaisesRegex(measure.MeasureError, "right-half-plane"):
+            self.simulate("loop_rhp.sp")
+
     def test_differential_known_loop(self):
         phase, crossover = self.simulate("loop_known_diff.sp")
         want_phase, want_crossover = expected_margin()
@@ -82,10 +90,10 @@ class Synthetic(unittest.TestCase):
     frequency = np.logspace(3, 10, 701)
 
     def test_worst_of_two_crossings_in_either_order(self):
-        frequency = np.array([1e6, 2e6, 3e6, 4e6, 5e6, 6e6])
-        magnitude = np.array([10.0, 0.5, 2.0, 2.0, 0.5, 0.1])
+        frequency = np.array([1e5, 1e6, 2e6, 3e6, 4e6, 5e6, 6e6])
+        magnitude = np.array([100.0, 10.0, 0.5, 2.0, 2.0, 0.5, 0.1])
         for first, second in ((-120.0, -150.0), (-150.0, -120.0)):
-            phase = np.radians([first, first, first, second, second, second])
+            phase = np.radians([0.0, first, first, first, second, second, second])
             found, _ = loopgain.margin(frequency, magnitude * np.exp(1j * phase))
             self.assertAlmostEqual(found, 30.0, places=6)
 
@@ -94,6 +102,7 @@ class Synthetic(unittest.TestCase):
             with tempfile.TemporaryDirectory() as folder:
                 write_runs(folder, "cmfb_amp_track", self.frequency, two_pole(self.frequency, 1e3, 1e5, first))
                 write_runs(folder, "cmfb_amp_hold", self.frequency, two_pole(self.frequency, 1e3, 1e5, second))
+                write_log(folder)
                 out = io.StringIO()
                 os.environ["SIGNOFF_DIR"] = folder
                 try:
@@ -118,6 +127,30 @@ class Synthetic(unittest.TestCase):
     def test_starting_below_one_fails(self):
         with self.assertRaises(measure.MeasureError):
             loopgain.margin(self.frequency, two_pole(self.frequency, 0.5, 1e5, 1e8))
+
+    def test_phase_at_lowest_frequency(self):
+        for low_phase, refused in ((-80.0, False), (80.0, False), (-100.0, True), (100.0, True), (180.0, True)):
+            gain = two_pole(self.frequency, 1e3, 1e5, 1e8) * np.exp(1j * math.radians(low_phase))
+            if refused:
+                with self.assertRaisesRegex(measure.MeasureError, "right-half-plane"):
+                    loopgain.margin(self.frequency, gain)
+            else:
+                loopgain.margin(self.frequency, gain)
+
+    def test_loop_held_down_at_low_frequency(self):
+        # 0.05 (1 + s/wz)^2 / ((1 + s/wp)^2 (1 + s/wh)^k): below one at DC, above one in a band
+        frequency = np.logspace(3, 10, 7001)
+        s = 2j * math.pi * frequency
+        zero, pole = 2 * math.pi * 1e5, 2 * math.pi * 2e6
+        worst = []
+        for high, order in ((50e6, 2), (200e6, 1)):
+            gain = 0.05 * (1 + s / zero) ** 2 / ((1 + s / pole) ** 2 * (1 + s / (2 * math.pi * high)) ** order)
+            above = np.nonzero(np.abs(gain) > 1)[0]
+            margins = [180 - abs(math.degrees(np.angle(gain[index]))) for index in (above[0], above[-1])]
+            found, _ = loopgain.margin(frequency, gain)
+            self.assertAlmostEqual(found, min(margins), delta=0.2)
+            worst.append(int(np.argmin(margins)))
+        self.assertEqual(sorted(worst), [0, 1])
 
     def test_never_crossing_fails(self):
         with self.assertRaises(measure.MeasureError):
@@ -152,15 +185,36 @@ class BadInput(unittest.TestCase):
 
     def test_missing_run_fails(self):
         with tempfile.TemporaryDirectory() as folder:
+            write_log(folder)
             code, out, err = self.run_main(folder, "amp")
         self.assertEqual(code, 1)
         self.assertEqual(out, "")
         self.assertIn("no table", err)
 
+    def test_transient_fallback_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_runs(folder, "amp", Synthetic.frequency, two_pole(Synthetic.frequency, 1e3, 1e5, 3e8))
+            write_log(folder)
+            code, out, err = self.run_main(folder, "amp")
+            self.assertEqual(code, 0, err)
+            write_log(folder, "Note: Starting source stepping\nWarning: source stepping failed\nNote: Transient op started\n")
+            code, out, err = self.run_main(folder, "amp")
+        self.assertEqual(code, 1)
+        self.assertEqual(out, "")
+        self.assertIn("transient fallback", err)
+
+    def test_missing_log_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_runs(folder, "amp", Synthetic.frequency, two_pole(Synthetic.frequency, 1e3, 1e5, 3e8))
+            code, out, err = self.run_main(folder, "amp")
+        self.assertEqual(code, 1)
+        self.assertIn("no simulator log", err)
+
     def test_garbled_run_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             shutil.copy(CASES / "loop_garbled_v.txt", Path(folder) / "amp_v.txt")
             shutil.copy(CASES / "loop_garbled_v.txt", Path(folder) / "amp_i.txt")
+            write_log(folder)
             code, out, err = self.run_main(folder, "amp")
         self.assertEqual(code, 1)
         self.assertEqual(out, "")

@@ -1,4 +1,6 @@
 th_amp loop gain, differential and common mode, track and hold input loads
+* th_amp is a file of th_core, not a listed cell, so the deck includes it itself
+.include $ROOT/spice/th_amp.sp
 .param cin_track=0.5p cin_hold=0.25p vgcm=0.3
 .param cout=0.75p rload=7.5k ch=0.8p
 .param chside={sqrt(ch/1.5e-15)*1e-6}
@@ -35,7 +37,7 @@ Vload vload 0 {vdd}
 * DIFFERENTIAL LOOP, TRACK LOAD
 * Tian injection at the outputs: antisymmetric sources excite the differential loop alone.
 Xst vdd_t vcm_t ib_t supply
-Xt inp_t inn_t ap_t an_t vcm_t ib_t acm_t acm_t vdd_t 0 th_amp
+Xt inp_t inn_t ap_t an_t vcm_t ib_t acm_t acm_t lcm_t lcm_t vdd_t 0 th_amp
 Vvp_t bp_t ap_t dc 0 ac 0.5
 Vvn_t bn_t an_t dc 0 ac 0.5 180
 Iip_t 0 bp_t dc 0 ac 0
@@ -44,7 +46,7 @@ Xft inp_t inn_t bp_t bn_t vload fixture cin={cin_track}
 
 * DIFFERENTIAL LOOP, HOLD LOAD
 Xsh vdd_h vcm_h ib_h supply
-Xh inp_h inn_h ap_h an_h vcm_h ib_h acm_h acm_h vdd_h 0 th_amp
+Xh inp_h inn_h ap_h an_h vcm_h ib_h acm_h acm_h lcm_h lcm_h vdd_h 0 th_amp
 Vvp_h bp_h ap_h dc 0 ac 0.5
 Vvn_h bn_h an_h dc 0 ac 0.5 180
 Iip_h 0 bp_h dc 0 ac 0
@@ -58,20 +60,20 @@ Xfh inp_h inn_h bp_h bn_h vload fixture cin={cin_hold}
 * The margin is read from the principal phase at the last unity crossing. A phase unwrapped
 * from low frequency comes out 360 degrees high.
 Xsct vdd_ct vcm_ct ib_ct supply
-Xct inp_ct inn_ct op_ct on_ct vcm_ct ib_ct acmo_ct acmi_ct vdd_ct 0 th_amp
+Xct inp_ct inn_ct op_ct on_ct vcm_ct ib_ct acmo_ct acmi_ct lcm_ct lcm_ct vdd_ct 0 th_amp
 Vc_ct acmo_ct acmi_ct dc 0 ac 1
 Ic_ct 0 acmi_ct dc 0 ac 0
 Xfct inp_ct inn_ct op_ct on_ct vload fixture cin={cin_track}
 
 Xsch vdd_ch vcm_ch ib_ch supply
-Xch inp_ch inn_ch op_ch on_ch vcm_ch ib_ch acmo_ch acmi_ch vdd_ch 0 th_amp
+Xch inp_ch inn_ch op_ch on_ch vcm_ch ib_ch acmo_ch acmi_ch lcm_ch lcm_ch vdd_ch 0 th_amp
 Vc_ch acmo_ch acmi_ch dc 0 ac 1
 Ic_ch 0 acmi_ch dc 0 ac 0
 Xfch inp_ch inn_ch op_ch on_ch vload fixture cin={cin_hold}
 
 * OPEN-LOOP GAIN AND INPUT CAPACITANCE
 Xso vdd_o vcm_o ib_o supply
-Xo inp_o inn_o op_o on_o vcm_o ib_o acm_o acm_o vdd_o 0 th_amp
+Xo inp_o inn_o op_o on_o vcm_o ib_o acm_o acm_o lcm_o lcm_o vdd_o 0 th_amp
 Vip_o inp_o 0 dc {vgcm} ac 0.5
 Vin_o inn_o 0 dc {vgcm} ac 0.5 180
 CLp_o op_o 0 {cout}

@@ -1,4 +1,6 @@
 th_amp error-current step in track and start-up on a supply ramp
+* th_amp is a file of th_core, not a listed cell, so the deck includes it itself
+.include $ROOT/spice/th_amp.sp
 .param cin_track=0.5p vgcm=0.3
 .param cout=0.75p rload=7.5k ch=0.8p
 .param chside={sqrt(ch/1.5e-15)*1e-6}
@@ -17,7 +19,7 @@ Vref_s vref_s 0 {vdd}
 Ib_s vref_s ib_s 50u
 XRa_s vref_s vcm_s 0 rppd w=0.5u l=96u
 XRb_s vcm_s 0 0 rppd w=0.5u l=96u
-Xs inp_s inn_s outp_s outn_s vcm_s ib_s acm_s acm_s vdd_s 0 th_amp
+Xs inp_s inn_s outp_s outn_s vcm_s ib_s acm_s acm_s lcm_s lcm_s vdd_s 0 th_amp
 XCHp_s outp_s inn_s cap_cmim w={chside} l={chside}
 XCHn_s outn_s inp_s cap_cmim w={chside} l={chside}
 Cinp_s inp_s 0 {cin_track}
@@ -39,7 +41,7 @@ Vdd_r vdd_r 0 pwl(0 0 {tramp} {vdd})
 Ib_r vdd_r ib_r pwl(0 0 {tramp} 50u)
 XRa_r vdd_r vcm_r 0 rppd w=0.5u l=96u
 XRb_r vcm_r 0 0 rppd w=0.5u l=96u
-Xr inp_r inn_r outp_r outn_r vcm_r ib_r acm_r acm_r vdd_r 0 th_amp
+Xr inp_r inn_r outp_r outn_r vcm_r ib_r acm_r acm_r lcm_r lcm_r vdd_r 0 th_amp
 XCHp_r outp_r inn_r cap_cmim w={chside} l={chside}
 XCHn_r outn_r inp_r cap_cmim w={chside} l={chside}
 Cinp_r inp_r 0 {cin_track}

@@ -1,5 +1,4 @@
 Calibration controller in d_cosim against a behavioural track-and-hold
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .model th_cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/th_cal.vvp"] delay=300p
 .param offset_mv=5.1 comparator_mv=1.0
 .csparam offset_mv={offset_mv}

@@ -1,5 +1,4 @@
 th_cmp decision threshold and delay
-.include $ROOT/spice/th_cmp.sp
 
 .param edge=100p width=2.5n gap=25n start=20n settle=5n lead=1.9n
 .param span=30m overdrive=0.5m far=20m

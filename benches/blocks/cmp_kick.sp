@@ -1,5 +1,4 @@
 th_cmp kickback, input capacitance, supply current and noise
-.include $ROOT/spice/th_cmp.sp
 
 .param edge=100p start=5n width=6n overdrive=0.5m
 .csparam start={start} width={width}

@@ -1,5 +1,4 @@
 th_dac static transfer over all 64 codes
-.include $ROOT/spice/th_dac.sp
 
 .param code=0
 .options reltol=1e-5 abstol=1e-13
@@ -9,7 +8,7 @@ vsup vdd 0 {vdd}
 vgnd vss 0 0
 vxp xp 0 dc {vdd-0.2} ac 1
 vxn xn 0 {vdd-0.2}
-iref vdd iref 10u
+iref vdd iref 14u
 
 * CODE BITS
 vb5 b5 0 {vdd*(floor(code/32) - 2*floor(code/64))}

@@ -1,5 +1,4 @@
 unit transconductor, DC transfer and small-signal gm
-.include $ROOT/spice/th_gm.sp
 .param vcmin={0.75*vdd}
 vdd vdd 0 {vdd}
 vd vd 0 0
@@ -20,12 +19,24 @@ meas dc i0 find id at=0
 meas dc ineg find id at=-0.125
 let lin = id - gm0*v(vd)
 meas dc err125 find lin at=0.125
-echo "gm_ms = $&gm0"
-print gm0*1e3 i125 ineg err125
+let gm_ms = 1e3*gm0
+let i125_ua = 1e6*i125
+let ineg_ua = 1e6*ineg
+let err125_ua = 1e6*err125
+echo "gm_ms = $&gm_ms"
+echo "i125_ua = $&i125_ua"
+echo "ineg_ua = $&ineg_ua"
+echo "err125_ua = $&err125_ua"
+
 * third-order estimate from a cubic fit over +-125 mV
 let a3 = (i125 - ineg - 2*gm0*0.125)/(2*0.125^3)
-print a3/gm0
+let a3_per_v2 = a3/gm0
+echo "a3_per_v2 = $&a3_per_v2"
+
 op
-print v(x1.sp) v(vbn) @n.x1.xm1.nsg13_lv_nmos[vdss] v(inp)
+echo "source = $&v(x1.sp)"
+echo "vbn = $&v(vbn)"
+echo "vdsat_pair = $&@n.x1.xm1.nsg13_lv_nmos[vdss]"
+echo "gate = $&v(inp)"
 .endc
 .end

@@ -1,6 +1,4 @@
 divider tap response with the feedback transconductors as load
-.include $ROOT/spice/th_shift.sp
-.include $ROOT/spice/th_gm.sp
 vdd vdd 0 {vdd}
 vip inp 0 dc {vdd/2} ac 0.5
 vin inn 0 dc {vdd/2} ac -0.5

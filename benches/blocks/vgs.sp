@@ -14,8 +14,8 @@ XMn050 dn050 gn 0 0 sg13_lv_nmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.7u pd=10.7u
 vin100 dn dn100 0
 XMn100 dn100 gn 0 0 sg13_lv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.7u pd=20.7u
 
-* PMOS from a 1.4 V rail
-vsp sp 0 1.4
+* PMOS from the supply rail
+vsp sp 0 {vdd}
 vsg sp gp 0
 vdp sp dp {vds}
 vip013 dp013 dp 0

@@ -13,38 +13,54 @@ Banhold is the track-and-hold at the front of a 10-bit, 40 MS/s pipelined ADC, o
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), simulated by `signoff run signoff/banhold.toml` at the locked corners, with four fixed-seed mismatch samples for the offset rows. The run that made them is named below the table.
+The core (th_amp, both C_H, th_steer, th_lead and the feedback th_shift) is drawn in Magic and extracted, and every whole-circuit row below simulates that extracted core, with parasitic capacitance, at every corner. The other blocks (th_gm, the input th_shift, th_bias, th_dac, th_cmp and the controller's kit cells) are not drawn and run from their schematics. Offset rows use four fixed-seed mismatch samples at each corner and the trim range row thirty.
 
 | Row | Limit | typical | slow_hot | slow_cold | fast_cold | Status |
 |---|---|---|---|---|---|---|
-| function (tone SNDR) | at least 40 dB | 81.4 | 82.4 | 81.5 | 81.1 | met |
-| THD at 4.6875 MHz | at most -50 dBc | -81.4 | -82.4 | -81.5 | -81.1 | met (stretch -60 met at typical) |
-| power | at most 12 mW | 8.05 | | | | met |
-| settling error at 12.5 ns | at most 0.5 mV | 0.013 | 0.207 | 0.117 | 0.004 | met on the schematic; the row asks for the extracted core |
-| track loop margin | at least 55 deg | 74.9 | 75.7 | 77.0 | 74.1 | met |
-| op-amp loop margin (hold) | at least 55 deg | 71.4 | 78.1 | 70.6 | 63.4 | met |
-| op-amp CMFB margin | at least 45 deg | 64.8 | 63.5 | 61.4 | 62.5 | met |
-| S CMFB margin, lower of track and hold | at least 45 deg | 60.6 | 66.6 | 66.5 | 58.6 | met |
-| start-up common-mode error | at most 20 mV | 4.8 | 4.2 | 3.7 | 6.5 | met |
-| offset after calibration, worst of 4 samples | at most 2 mV | 0.50 | 0.54 | 0.49 | 1.23 | met |
-| offset before trim, worst of 4 samples | printed | 19.1 | 15.8 | 18.9 | 21.0 | printed |
+| function (tone SNDR) | at least 40 dB | 81.6 | 82.3 | 78.6 | 81.2 | met |
+| THD at 4.6875 MHz | at most -50 dBc | -81.6 | -82.3 | -78.7 | -81.2 | met (stretch -60 met at typical) |
+| power | at most 12 mW | 7.80 | | | | met |
+| settling error at 12.5 ns | at most 0.5 mV | 0.176 | 0.144 | 0.067 | 0.039 | met |
+| track loop margin | at least 55 deg | 73.3 | 72.7 | 74.6 | 73.1 | met |
+| op-amp loop margin (hold) | at least 55 deg | 66.6 | 72.1 | 67.1 | 60.5 | met |
+| op-amp CMFB margin | at least 45 deg | 124.1 | 126.1 | 120.9 | 121.4 | met |
+| S CMFB margin, lower of track and hold | at least 45 deg | 65.0 | 69.5 | 69.8 | 62.4 | met |
+| start-up common-mode error | at most 20 mV | 5.5 | 6.1 | 5.8 | 5.0 | met |
+| offset after calibration, worst of 4 samples | at most 2 mV | 0.77 | 1.43 | 0.70 | 0.66 | met |
+| offset before trim, worst of 4 samples | printed | 14.6 | 14.0 | 12.5 | 14.6 | printed |
 | calibration time | at most 2000 ns | 1425.5 | 1425.5 | 1425.5 | 1425.4 | met |
-| tone at the G_min gates during the search (project row) | at most 0.05 mV | 0.00006 | 0.00006 | 0.00007 | 0.00012 | met |
 | model agreement | at most 3 dB | | | | | model not built yet |
-| noise, .noise in track plus 2kT/C_H | at most 200 uV (stretch) | 873 | | | | missed, stretch |
+| noise, .noise in track plus 2kT/C_H | at most 200 uV (stretch) | 878 | | | | missed, stretch |
 | logic bench, reset test, flow | 0 failures, no negative slack | | | | | not built yet |
+
+The project's own rows, from the same run:
+
+| Row | Limit | typical | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|---|
+| op-amp load common-mode loop margin, lower of track and hold | at least 45 deg | 85.4 | 80.8 | 88.4 | 89.9 |
+| clock stopped 2 us, first held sample against a running clock | at most 0.5 mV | 0.004 | 0.005 | 0.001 | 0.005 |
+| clock stopped 2 us, output common-mode error | at most 20 mV | 4.0 | 1.8 | 4.0 | 4.5 |
+| least VDS - VDSAT of every saturated MOS, 0 and +-0.25 V | at least 0 mV | 68.6 | 27.0 | 36.8 | 93.1 |
+| tone at the G_min gates during the search, worst of 4 samples | at most 0.05 mV | 0.00006 | 0.00009 | 0.00010 | 0.00011 |
+| trim range use, sigma of 30 samples | at most 1 | 0.58 | 0.56 | 0.67 | 0.59 |
 
 Other figures from the same run:
 
-- The gain at the tone is -0.994 at every corner.
-- The track loop crosses at 128 MHz (typical), 94 MHz (slow_hot), 114 MHz (slow_cold) and 163 MHz (fast_cold).
-- The op-amp's own loop in hold (beta x GBW) crosses at 650 to 1190 MHz.
-- The settling tail time constant is 1.0 ns at typical and 1.5 ns at slow_hot.
-- The steering gates overlap by at least 253 ps, so both are never off together.
-- The G_min and G_mff pairs keep at least 241 and 150 mV of VDS above VDSAT at the tone peak.
-- The op-amp output stage carries about half of the noise estimate.
+- The gain at the tone is -0.993 to -0.995.
+- The track loop crosses at 130 MHz (typical), 101 MHz (slow_hot), 116 MHz (slow_cold) and 164 MHz (fast_cold).
+- The op-amp's own loop in hold (beta x GBW) crosses at 566 to 996 MHz.
+- The settling tail time constant is 2.6 ns at typical and 1.4 ns at slow_hot.
+- The steering gates overlap by at least 315 ps, so both are never off together.
+- The G_min and G_mff pairs keep at least 210 and 119 mV of VDS above VDSAT at the tone peak.
+- The op-amp output stage carries 55 % of the noise estimate.
 
-These figures come from one `signoff run signoff/banhold.toml` of this tree on 2026-12-22 (SIGNOFF OPEN, with every unmet item in `signoff/pending`). Offset rows use four fixed-seed mismatch samples at each corner.
+These figures come from one `signoff run signoff/banhold.toml` of this tree on 2026-12-23 (SIGNOFF OPEN, with every unmet item in `signoff/pending`).
+
+## The drawn core
+
+![th_core layout](doc/th_core_layout.png)
+
+`layout/th_core.tcl` draws th_core with the kit's device generators in 254 x 260 um (66145 um2). The hold capacitors are a common-centroid array of four unit cap_cmim a side inside a ring of dummies, the rppd legs of the feedback divider and of th_lead are interdigitated with a dummy at each end, the op-amp's input pair and cascodes are common-centroid and its loads interdigitated, and the two steering sides are mirrored about the axis of the hold capacitors. `make layout` writes `build/layout/th_core.gds`, and `make extract` folds Magic's netlist of it into one device for each schematic device (`scripts/merge_fingers.py`), which both configurations simulate. `signoff run signoff/th_core.toml` checks DRC, LVS and the extracted netlist, and runs the op-amp's loop in hold on th_core alone with its real loads. It gave SIGNOFF PASS, with pm_amp of 66.6 (typical), 72.2 (slow_hot), 67.1 (slow_cold) and 60.5 degrees (fast_cold) against 55. The picture is made from the built GDS by `scripts/layout_png.py` (`make layout-png`).
 
 ## Use
 
@@ -55,9 +71,9 @@ make tone
 make test
 ```
 
-`make sim BENCH=settling CORNER=slow_hot` runs one testbench at one corner, and `make signoff` runs the whole sign-off, which `.ci/run` also does.
+`make tone` first draws and extracts the core (`make layout`, `make extract`), because every whole-circuit testbench simulates it extracted. `make sim BENCH=settling CORNER=slow_hot` runs one testbench at one corner, and `make signoff` runs the whole sign-off of both configurations (`signoff/banhold.toml` for the channel and `signoff/th_core.toml` for the drawn core), which `.ci/run` also does. `make crossings` runs each block's shortest testbench at the crossings of the supply, temperature and process ranges, outside CI (see `doc/crossings.md`).
 
-The project needs `signoff`, the sign-off command installed on these machines (`signoff help`). Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints. It also needs ngspice 45 with d_cosim and its Icarus bridge, Icarus Verilog, Python 3 with NumPy, and the IHP SG13G2 PDK under `$PDK_ROOT`. ngspice lower-cases the path of the controller image, so the project must sit in a lower-case path (`.ci/run` copies itself into one otherwise).
+The project needs `signoff`, the sign-off command installed on these machines (`signoff help`). Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints. It also needs ngspice 45 with d_cosim and its Icarus bridge, Icarus Verilog, Magic, KLayout, Python 3 with NumPy, and the IHP SG13G2 PDK under `$PDK_ROOT`. ngspice lower-cases the path of the controller image, so the project must sit in a lower-case path (`.ci/run` copies itself into one otherwise).
 
 ## Layout of the project
 
@@ -65,23 +81,28 @@ The project needs `signoff`, the sign-off command installed on these machines (`
 |---|---|
 | `spice/` | one subcircuit a block, `th_top` and `th_open` (the channel with its loop-break pairs brought out), and the digital boundary `th_cal_io.inc` |
 | `rtl/th_cal.sv` | calibration controller |
-| `benches/` | signoff testbenches (tone, settling, stability, startup, offset, noise) and their measurement scripts |
-| `benches/blocks/` | block decks run with `scripts/ngrun.py` |
-| `signoff/` | configuration, the locked limits and the pending list |
-| `tests/` | tests of the measurement scripts and the controller, with their inputs in `tests/cases/` |
+| `benches/` | signoff testbenches (tone, settling, stability, startup, offset, noise, clock stop, headroom, trim range, and the core's own stability deck) and their measurement scripts |
+| `benches/blocks/` | block decks, benches of the configuration that no row uses (`make char CORNER=slow_hot` runs them at one corner) |
+| `layout/` | `th_core.tcl`, the Magic script that draws the core, and `extract.toml`, which `make extract` uses for Magic's own netlist |
+| `scripts/` | the finger folding of the extracted netlist, the layout picture, the crossings runner and the junction calculator |
+| `signoff/` | both configurations, the locked limits and the pending list |
+| `tests/` | tests of the measurement scripts and the controller, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | design notes and the design review table |
 
 ## Run times
 
-Wall times of each testbench in the same `signoff run`, with eight runs in parallel on 8 cores. A whole-circuit run must stay under 3 minutes on one thread.
+Wall times of each testbench in one `signoff run signoff/banhold.toml` with eight runs in parallel on 8 cores, on the extracted core. The design review (R13) aims at 3 minutes for each whole-circuit run on one thread.
 
 | Testbench | typical | longest run (corner) |
 |---|---|---|
-| tone (3.6 us) | 162 s | 164 s (fast_cold) |
-| settling (190 ns) | 28 s | 28 s (typical) |
-| stability (13 AC runs) | 12 s | 38 s (slow_cold) |
-| startup (3 us) | 118 s | 124 s (fast_cold) |
-| offset with d_cosim (1.95 us), per sample | 177 s | 177 s (typical) |
-| noise (typical only) | 6 s | 6 s (typical) |
+| tone (3.6 us) | 209 s | 240 s (fast_cold) |
+| settling (190 ns) | 34 s | 43 s (slow_cold) |
+| stability (13 AC runs) | 16 s | 63 s (slow_cold) |
+| startup (3 us) | 144 s | 180 s (fast_cold) |
+| offset with d_cosim (1.95 us), per sample | 242 s | 263 s (typical) |
+| clock stop (2.26 us) | 58 s | 68 s (fast_cold) |
+| headroom (3 operating points) | 5 s | 13 s (slow_cold) |
+| trim range, per sample | 16 s | 27 s (fast_cold) |
+| noise (typical only) | 8 s | 8 s (typical) |
 
-The whole `signoff run` took 8 min 38 s. The whole of `.ci/run` in a fresh clone with an empty HOME took 8 min 30 s and 9 min 32 s in two runs, package installs and tests included.
+With only two runs on the machine, the tone testbench at fast_cold took 212 s and an offset sample at typical 210 s, so both miss the 3-minute aim by about 30 s (listed in `signoff/pending`). The whole `signoff run signoff/banhold.toml` took 17 min 40 s and `signoff run signoff/th_core.toml` 26 s. CI_TIMES

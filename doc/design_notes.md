@@ -2,7 +2,7 @@
 
 ## Device data
 
-Before sizing we measured the sg13_lv gate-source voltage at fixed current densities with `benches/blocks/vgs.sp` (VDS of 0.3 V, body at source, W/L of 10). The table is schematic data from `scripts/ngrun.py` at each corner.
+Before sizing we measured the sg13_lv gate-source voltage at fixed current densities with `benches/blocks/vgs.sp` (VDS of 0.3 V, body at source, W/L of 10). The table is schematic data from `signoff sim signoff/banhold.toml vgs` at each corner.
 
 | Corner | NMOS 5 uA/sq, L = 0.13 / 0.25 / 0.5 / 1 um | NMOS 20 uA/sq | PMOS 1 uA/sq | PMOS 5 uA/sq |
 |---|---|---|---|---|
@@ -36,19 +36,19 @@ X sits 0.3 V below VDD, not 0.2 V as planned (see the first failure below). The 
 | th_shift (2) | 4 x 50 uA | 5.9 kohm legs of 8/180 um, 236 fF across the input legs, gate-side switches |
 | th_lead | 2 x 53 uA | 8.4 and 2.8 kohm legs, 123 fF lead capacitor |
 | th_amp | 2.2 mA | see below |
-| th_bias | 0.3 mA | 50 uA lines, VDD/2, 0.30 V, DAC current VDD/4 across 15 kohm |
+| th_bias | 0.3 mA | 50 uA lines, VDD/2, 0.32 V, DAC current 14 uA (a third VDD/4 across 15 kohm, two thirds from the bias line) |
 
 The unit transconductor gives 0.39 mS at typical, 0.34 mS at slow_hot and 0.45 mS at fast_cold (`benches/blocks/gm_unit.sp`). Its third-order coefficient is about -0.1 /V2, so a unit alone at the G_min swing (0.125 V peak differential at its gates) makes HD3 near -70 dBc.
 
 ## Failures and fixes
 
-Unless a testbench or corner is named, the figures in this list are schematic figures at typical from `scripts/ngrun.py` runs of the whole channel. The runs with an ideal integrator in place of th_amp were exploration decks that are not kept.
+Unless a testbench or corner is named, the figures in this list are schematic figures at typical from runs of the whole channel, which are now made with `signoff sim`. The runs with an ideal integrator in place of th_amp were exploration decks that are not kept.
 
 - **Feedback divider pole.** With pairs of 40/0.5 um the three G_mfb units put about 0.2 pF on the 3 kohm tap of th_shift. The tap lagged by 22 degrees at 100 MHz, and the track loop (with an ideal integrator in place of th_amp) had 60 degrees at 106 MHz. We cut the pair to 20/0.25 um at the same W/L. The tap now lags 9 degrees at 100 MHz, and the offset cost is about 3.8 mV sigma over nine units.
 - **Lead too weak.** With an 86 fF lead capacitor, the two G_mff gates (about 40 fF) formed a capacitive divider with it, and th_lead gave only 10 degrees of lead at 100 MHz. We raised the capacitor to 123 fF, three times the gate load, with an 8.4 kohm leg for a zero at 154 MHz.
 - **Sources at X out of saturation.** At 0.2 V of VDS the PMOS sources at X had a VDSAT of 0.197 V and an output conductance of 1.05 mS against 4.3 mS of cascode gm, so a fifth of the error current was lost in them. The loop crossed at 106 MHz instead of about 150 MHz. We moved X to VDD - 0.3 V, where the conductance is 0.42 mS and the crossover 126 MHz with the ideal integrator. The headroom of the G_mff pair still holds at fast_cold.
 - **S reference high.** The PMOS mirrors of th_bias deliver 54 uA for 50 uA, so vscm came out at 0.33 V and the op-amp's PMOS tail had 0.14 V left at slow_cold. The resistor is now 5.4 kohm (0.29 V typical, 0.30 V slow_cold).
-- **Series switches set the distortion.** The input short first put a CMOS switch in series with each divider input, so the pins could be opened during calibration. The switch carried the 50 uA divider current through a resistance that moves with the signal and, worse, with the common mode. With an ideal integrator the loop gave -60.7 dBc of HD3 at typical. Copying the switch into the feedback and lead paths and tripling its width brought it to -79 dBc, but only while the input and output common modes agreed. A 10 mV difference (the real op-amp's output sits at 0.59 V) gave -62.8 dBc, and a sweep of th_shift alone showed HD3 of -47 to -66 dBc over VDD/2 +-50 mV. We moved the switches to the gate side of the dividers, where no DC current flows. The divider is now linear to the precision of the simulator, and the loop with the first op-amp gives -81.4 dBc at typical. The cost is that the input divider's mismatch is no longer inside the calibration (see R10 in the review table). Its tap-to-tap spread is 0.35 mV sigma (12 seeds, `scripts/ngrun.py --seed`), about 0.7 mV sigma at the output.
+- **Series switches set the distortion.** The input short first put a CMOS switch in series with each divider input, so the pins could be opened during calibration. The switch carried the 50 uA divider current through a resistance that moves with the signal and, worse, with the common mode. With an ideal integrator the loop gave -60.7 dBc of HD3 at typical. Copying the switch into the feedback and lead paths and tripling its width brought it to -79 dBc, but only while the input and output common modes agreed. A 10 mV difference (the real op-amp's output sits at 0.59 V) gave -62.8 dBc, and a sweep of th_shift alone showed HD3 of -47 to -66 dBc over VDD/2 +-50 mV. We moved the switches to the gate side of the dividers, where no DC current flows. The divider is now linear to the precision of the simulator, and the loop with the first op-amp gives -81.4 dBc at typical. The cost is that the input divider's mismatch is no longer inside the calibration (see R10 in the review table). Its tap-to-tap spread is 0.35 mV sigma (12 seeds), about 0.7 mV sigma at the output.
 - **S common mode pulled low.** The fixed sinks at S took 0.43 mA, more than the 0.41 mA that the cascodes carry once the tails run above 125 uA, so the S CMFB ran out of range and S sat at 0.24 V against 0.29 V. The fixed sinks now take 0.26 mA and the CMFB sinks span 0 to 0.3 mA (150 uA nominal), which covers the spread of the X sources against the tails.
 - **Hold at time zero.** With the clock starting low, the operating point was solved in hold, where VG has no DC path. ngspice put VG at 0.76 V and the outputs at the rail, and the loop took 300 ns to recover. Every transient bench now starts in track (the clock source starts high and falls at 12.5 ns, so the phases are unchanged).
 - **S loop left a DC error.** Even with the range fixed, the S CMFB is a proportional loop, and S sat 10 mV above vscm at typical and 23 mV at slow_hot, against 20 mV for the start-up row. A higher proportional gain would have pushed the crossover past 1 GHz. The main sinks' gate line is now an integrator, fed by the difference of the two diode currents of the S pairs through like mirrors, so the pairs end balanced. S now sits 4 mV below vscm at every corner, and the loop keeps 58 to 65 degrees. The loop break moved to the sensing gates, so that both paths are opened.
@@ -58,18 +58,44 @@ Unless a testbench or corner is named, the figures in this list are schematic fi
 - **Offset testbench too slow.** The first offset testbench (2.3 us with a 100 ps step limit) took 3 min 50 s at typical, over the 3-minute aim for a whole-circuit run. Reset now ends at 200 ns, one tone period is averaged after calibration instead of two, and the step limit is 400 ps, which gave the same offsets to 0.1 uV. It now takes about 2 min 50 s.
 - **Operating point at slow_cold.** The DC solution failed at slow_cold (gmin and source stepping), and ngspice fell back to a transient operating point in the tone, settling and offset benches. The dump node floats in track, where both hold switches are off. Two long NMOS keepers (0.15/20 um, about 1 Mohm) now tie it to the S nodes, and the operating point converges directly at every corner.
 
+## Review cases and crossings
+
+These are the fixes for the cases C1 to C6 of the review table and for the misses found at the crossings of the ranges (`doc/crossings.md`). Figures are schematic runs with `signoff sim` unless they say extracted.
+
+- **Trim range too narrow for the offset spread (C1).** With a 1 mV step, the two searches of a 30-seed run saw 8.4 mV sigma at slow_cold (7.75 mV of channel offset, 3.2 mV of comparator offset). The step there was only 0.88 mV, so the range covered 3.3 sigma against the 4.5 that we require. Runs with mismatch in one block at a time put half the channel's variance in the sources and sinks of th_steer and half in the nine th_gm units, with nothing from th_bias, th_dac or the MOS of th_shift. A perfect th_gm would still have left slow_cold short. The step itself was the larger problem. The DAC current was VDD/4 across an rppd, and G_meff follows the same resistor, so the step followed VDD from 0.88 mV (slow_cold) to 1.19 mV (fast_cold), while the offset in mV hardly moved. Two thirds of the DAC current now come from the 50 uA bias line, which cancels most of the supply term. The step is 1.24 to 1.49 mV over the corners, and the project's row `trim_range` read 0.65 to 0.82 of its limit on the schematic core (`signoff sim signoff/banhold.toml trim_range --samples 30`, slow_cold worst). Two other seed sets at slow_cold read 0.85 and 0.94, and the final sign-off run on the extracted core reads 0.56 to 0.67. The cost is the residual after trim, which is one step at most, 1.47 mV at slow_hot against the 2 mV row. On the schematic core the offset bench gave 0.83 to 1.13 mV at typical (was 0.15 to 0.79 mV), 0.15 to 0.53 mV at slow_hot and 0.05 to 1.01 mV at fast_cold, and the final sign-off run gives at most 1.43 mV (slow_hot).
+- **Trim range figure (C1).** The first figure took the first search alone. Over 30 seeds the channel's and the comparator's draws happened to correlate (+0.23), so the first search read 17 % narrower than the swapped one at typical, and over 90 other seeds the sign reversed. The bench now takes the root mean square of the two searches. The swap reverses the comparator's offset, so the cross term cancels in every sample, and the sigma of the figure is the sigma of one search. It also counts codes from the centre of the range, because code 63 is only 31 codes above mid-scale.
+- **Sources at X split into units (C1).** The kit draws one length error for each instance, whatever its finger count, and as one device of 60 fingers each source at X took that error as a whole. Each is now ten units of six fingers, and the main sinks at S are 240/4 um (960 um2).
+- **CMFB tail out of saturation (C2).** The CMFB tail of th_amp (42/1 um) took its gate from the op-amp's 1 um input diode, and its VDS - VDSAT was -4 mV at typical, -91 mV at slow_hot and -71 mV at slow_cold. It now has a diode of its own at its density (vbt) and is 84/0.5 um, which puts it near its weak-inversion floor. The headroom row (`benches/headroom.py`) now judges every MOS of the channel that is meant to be saturated, at 0 and +-0.25 V, and the deck names the switches and the other triode devices with their reasons. The tail now keeps 80 to 239 mV over the corners on the extracted core.
+- **Hold latch in the common-mode loop (C3).** In hold VG floats, so the output common mode moved VG through C_H and with it the current of the PMOS pair. Into current-source loads and a cross-coupled pair that made a positive inner loop with a gain of 17 (typical) to 47 (slow_cold), and the CMFB loop read 332 at 177 degrees at 10 kHz, which the margin script took for a stable loop with 64.8 degrees. The loads are now replicas of the output NMOS whose gates sit at the common mode of the first-stage outputs, and the cross-coupled pair is gone. The inner loop has a gain of 0.11 to 0.27 and the CMFB loop in hold starts at 29 to 65 near -1 degree. The DC gain fell from 54 to about 46 dB, which the track loop does not notice. `benches/loopgain.py` now fails when the phase at its lowest frequency is more than 90 degrees from 0. A capacitor on the load gates was tried first and brought the op-amp margin at fast_cold down to 60 degrees, so it was dropped.
+- **Clock stopped in hold (C3).** With the clock held low for 2 us after a track phase (`benches/clockstop.sp`), the first held sample after the restart is within 0.005 mV of the same sample with a running clock, and the output common mode within 1.8 to 4.5 mV of its reference, at every corner of the final sign-off run (extracted core). The first design passed this bench too, so its closed loop was stable despite the open-loop reading.
+- **Hold operating point (C4).** At ff, 1.08 V, 105 C the hold-state AC runs of the stability bench converged only through ngspice's transient fallback, because VG had no DC path in hold. Two long NMOS keepers (0.15/20 um, gate at VDD) now tie VG to S, as the dump keepers do. At about 1 Mohm each they are a hundred times the 10 kohm of C_H at 20 MHz, so they leak under 0.1 mV in a hold phase. The stability bench now fails when a log shows the fallback.
+- **Resistor voltage warnings (C6).** The r3_cmc model warns when a terminal sits more than vmax from its body node, and the kit's rppd card leaves vmax at the model's default of 9.9e9 V. Only a diverging Newton iterate of an operating point gets there. In the final sign-off run the warning appeared 3526 times, every time in the Newton iterations of an operating point (the comparator deck of the trim range bench solves one for each of its 22 transients) and never inside a transient after its initial solution. The resistors named are the degeneration resistors of the transconductors, the op-amp's Rz and sense resistors and the comparator's foot resistor. No resistor is near its rating in a converged solution, so nothing was changed.
+- **Cascode copy at X (crossings).** The reference of the sources at X was a diode through a copy of the cascode. That needs the VSG of the reference above the X drop plus the copy's own VDSAT, and at ff, 1.08 V, 105 C the copy had -56 mV of VDS - VDSAT (-34 mV at ff, 1.32 V, -40 C with wcs passives). A wider copy made it worse (-103 mV), because its lower VSG put more of the drop across the reference. The reference is now a plain diode. Its VDS is 0.1 to 0.2 V above that of the sources, so at typical the sources carry 31.0 times its current against the 32.1 of their widths. The S loop absorbs the 3.6 % (60 uA a side) in its sinks.
+- **S-loop sinks at ss, 105 C with bcs resistors (crossings).** At 0.30 V of S the CMFB sinks of the S loop had -12 mV of VDS - VDSAT. The vscm resistor went from 41 to 45 um (0.32 V), which gives them 12.8 mV and leaves the PMOS tails of the S pairs and of the op-amp 27 and 40 mV at slow_hot.
+- **G_mff pairs at ff, 1.08 V, 105 C (crossings).** With X at VDD - 0.3 V the G_mff pairs, whose gates sit at 0.875 VDD, had -20 mV of VDS - VDSAT at +-0.25 V there. The sources at X had 117 mV at that crossing and 63 mV at ss, 1.08 V, 105 C with bcs passives, so XR1 of th_steer went from 45 to 37.5 um and X now sits at VDD - 0.25 V. The pairs keep 15 mV and the sources 33 mV at those crossings (schematic), and the extracted settling error at slow_hot moved from 0.154 to 0.146 mV.
+- **Op-amp cascodes at ff, 1.08 V, 105 C (crossings).** The NMOS cascodes of the first stage had -17 mV of VDS - VDSAT at +-0.25 V there, with the loads at 33 mV, and the loads had 24 mV at ss, 105 C with bcs passives. The output NMOS sets the first-stage output level, and at ff and 105 C its VGS barely covers both VDSATs, so moving the cascode bias alone would only have moved the shortfall to the loads. The cascodes and their bias diode are now twice as wide (48/0.13 um), which took 6 mV off their VDSAT, and the drop under the bias diode went from 0.2 to 0.18 V. The extracted core keeps 9.7 mV in the cascodes at that crossing and 12.6 mV in the S-loop sinks at ss, 105 C with bcs passives, and pm_amp fell by 1.3 degrees at fast_cold.
+
+## Drawn core
+
+`layout/th_core.tcl` draws th_core in Magic with the kit's device generators, in 254 x 260 um (66145 um2, from `signoff run signoff/th_core.toml`). The steering block sits at the bottom, mirrored about the axis of the hold capacitors, so VG runs straight up from the switches. The hold capacitors are four 11.5 um cap_cmim units a side in a common-centroid block (columns ABBA and BAAB) inside a ring of dummies. The op-amp sits left of the VG lines with its input pair in its own well, ABBA, and its loads and output NMOS interdigitated. The feedback divider runs across the top as 8 um rppd legs in series segments, interleaved so that each side's upper and lower legs share a centroid, with a dummy at each end, and the lead network sits right of the hold capacitors in the same style.
+
+- **Tap wiring of the feedback divider.** The first extracted run missed settling at slow_hot (0.513 mV against 0.5, where the schematic gives 0.031 mV). Runs with groups of wiring capacitors taken out put most of it on the two taps of the feedback th_shift, about 50 fF each, which the divider's own capacitors (236 fF, sized for the gate load of the tap) do not cover, so the divider lagged. A capacitor from fbp to mfbp across each tap's gate switch restores it. At slow_hot 90 fF gave 0.087 mV, 70 fF 0.40 mV and 125 fF 0.74 mV. XCcp and XCcn of th_core are 7.5 um cap_cmim (85 fF), and the extracted settling error is now 0.039 to 0.176 mV over the corners. Enlarging the capacitors inside th_shift instead would also have changed the input divider, which is not drawn, and it made slow_hot worse (0.58 mV at 14 um).
+- **Fingers extracted one by one.** Magic writes every finger as a device of its own, 674 PSP instances against 116 in the schematic, and the kit draws one mismatch sample for each instance. A tone run at typical on that netlist had not finished after 9.5 minutes, against 2.7 minutes on the schematic, and its mismatch would not have been the schematic's. `scripts/merge_fingers.py` folds the parallel fingers back into the schematic's devices with the drawn widths and junction areas, and keeps every capacitor. Both configurations simulate that netlist (`make extract`), and `signoff run signoff/th_core.toml` checks it against the schematic.
+- **Coupling capacitors.** Even folded, the 702 coupling capacitors of the extracted core made each Newton iteration 1.8 times as costly as on the schematic with ngspice's default sparse solver (the first 800 ns of the tone bench at typical, 48 s against 29 s). With KLU the same run took 31 s in the same time steps and iterations, so every whole-channel transient deck sets it.
+- **Whole-circuit runs over 3 minutes (open).** With the extracted core, the tone testbench takes 212 s at fast_cold and an offset sample 210 s at typical with two runs on the machine, against the 3-minute aim of R13. The schematic of the previous design took 162 s and 177 s with eight runs in parallel. The PSP instances that the review cases added (ten units for each source at X, four for each cascode) and the coupling capacitors both add to it, and we did not separate the two. The runs stay listed in `signoff/pending`.
+
 ## Op-amp (th_amp)
 
-A PMOS pair (64/0.24 um) on a PMOS tail drives cascoded NMOS loads. A small cross-coupled NMOS pair with its own tail cancels part of the first-stage conductance for about 4 dB more gain. The second stage is NMOS at L = 0.13 um with PMOS sources, compensated by a Miller capacitor and a nulling resistor. The CMFB senses the outputs through rppd and cmim and drives a correction current into the cascode sources of the first-stage loads. Its sense-side load is a mirror at DC and a diode above 3 MHz, so it has no DC offset and no slow pole near its crossover.
+A PMOS pair (64/0.24 um) on a PMOS tail drives cascoded NMOS loads. The loads are replicas of the output NMOS, and their gates take the common mode of the first-stage outputs through two 30 kohm rppd, so the first stage has a low common-mode impedance and a high differential one. The second stage is NMOS at L = 0.13 um with PMOS sources, compensated by a Miller capacitor and a nulling resistor. The CMFB senses the outputs through rppd and cmim and drives a correction current into the cascode sources of the first-stage loads. Its sense-side load is a mirror at DC and a diode above 3 MHz, so it has no DC offset and no slow pole near its crossover. Its tail has a bias line of its own.
 
 | Corner | Current | DC gain | Loop unity gain, track / hold fixture | Output CM error |
 |---|---|---|---|---|
-| typical | 1.92 mA | 54.0 dB | 600 / 761 MHz | 1.3 mV |
-| slow_hot | 1.80 mA | 51.4 dB | 511 / 647 MHz | 6.3 mV |
-| slow_cold | 1.70 mA | 55.1 dB | 714 / 913 MHz | 6.9 mV |
-| fast_cold | 2.07 mA | 55.7 dB | 695 / 879 MHz | -1.1 mV |
+| typical | 1.87 mA | 45.6 dB | 476 / 601 MHz | -4.6 mV |
+| slow_hot | 1.74 mA | 43.8 dB | 375 / 470 MHz | -2.1 mV |
+| slow_cold | 1.66 mA | 47.2 dB | 514 / 662 MHz | 1.1 mV |
+| fast_cold | 2.06 mA | 47.5 dB | 596 / 756 MHz | -4.8 mV |
 
-These come from `benches/blocks/amp_loop.sp` and `amp_step.sp` in a fixture with 0.5 pF on VG in track and 0.25 pF in hold (schematic). These are the first cut's figures. In the whole circuit the design changed twice (see the failures below and the hold latch above).
+These come from `benches/blocks/amp_loop.sp` in a fixture with 0.5 pF on VG in track and 0.25 pF in hold (schematic, `signoff sim signoff/banhold.toml amp_loop --corner` at each corner). The fixture's margins are 72 to 82 degrees in hold. In the whole circuit the design changed several times (the hold latch above, the two items below, and C2, C3 and the cascodes of the review cases).
 
 - **Hold margin in the real circuit.** In hold, VG in the whole circuit carries far less than the 0.25 pF of the fixture, so the amplifier's own loop crossed near 1.4 GHz with 51 degrees at slow_cold and 52 at fast_cold. The nulling resistor went from 3.27 to 2.7 um of rppd (about 770 ohm), which gives 59 to 72 degrees over the corners.
 - **Tail bias moved with the output.** With one bias diode for the tail and the output sources, the drain overlap of the output sources moved the tail with the output common mode, a positive loop worth 3 to 4 degrees of CMFB margin. The tail now has its own diode, bypassed.
@@ -94,15 +120,15 @@ These are schematic figures from `benches/blocks/cmp_decide.sp` and `cmp_kick.sp
 
 ## Trim DAC (th_dac)
 
-Each unit is 0.5/8 um, self-cascoded by 1/4 um, so the unit current is iref/25 (0.4 uA). Bit k steers 2^k units to xp when high, through 1/0.5 um NMOS switches, with its own inverters for the complements.
+Each unit is 0.5/8 um, self-cascoded by 1/4 um, so the unit current is iref/25 (0.56 uA at 14 uA). Bit k steers 2^k units to xp when high, through 1/0.5 um NMOS switches, with its own inverters for the complements.
 
 | Figure | typical | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| step (uA differential, 0.8 planned) | 0.816 | 0.804 | 0.802 | 0.828 |
-| DNL (LSB) | 0.20 | 0.26 | 0.22 | 0.16 |
-| capacitance on X (fF) | 6.9 | 7.4 | 6.9 | 6.6 |
+| step (uA differential) | 1.134 | 1.119 | 1.117 | 1.151 |
+| DNL (LSB) | 0.21 | 0.28 | 0.24 | 0.17 |
+| capacitance on X (fF) | 7.1 | 7.7 | 7.1 | 6.7 |
 
-Schematic figures from `benches/blocks/dac_sweep.sp` with iref at 10 uA. With seeds 1 to 8 it stays monotonic, with DNL at most 0.33 LSB.
+Schematic figures from `benches/blocks/dac_sweep.sp` with iref at 14 uA. With seeds 1 to 8 it stays monotonic, with DNL at most 0.35 LSB.
 
 - **Full scale high.** A plain mirror gave +4.3 % of full scale at typical and +7.6 % at fast_cold, because the reference diode sits at 0.36 to 0.45 V while the sink drains sit at 0.46 to 0.94 V. The self-cascoded units bring it to +2.0 % and +3.6 %.
 
