@@ -54,13 +54,15 @@ Other figures from the same run:
 - The G_min and G_mff pairs keep at least 210 and 119 mV of VDS above VDSAT at the tone peak.
 - The op-amp output stage carries 55 % of the noise estimate.
 
-These figures come from one `signoff run signoff/banhold.toml` of this tree on 2026-12-23 (SIGNOFF OPEN, with every unmet item in `signoff/pending`).
+These figures come from one `signoff run signoff/banhold.toml` of this tree on 2026-12-23, and `.ci/run` on a fresh clone gave the same values (SIGNOFF OPEN, with every unmet item in `signoff/pending`).
 
 ## The drawn core
 
 ![th_core layout](doc/th_core_layout.png)
 
 `layout/th_core.tcl` draws th_core with the kit's device generators in 254 x 260 um (66145 um2). The hold capacitors are a common-centroid array of four unit cap_cmim a side inside a ring of dummies, the rppd legs of the feedback divider and of th_lead are interdigitated with a dummy at each end, the op-amp's input pair and cascodes are common-centroid and its loads interdigitated, and the two steering sides are mirrored about the axis of the hold capacitors. `make layout` writes `build/layout/th_core.gds`, and `make extract` folds Magic's netlist of it into one device for each schematic device (`scripts/merge_fingers.py`), which both configurations simulate. `signoff run signoff/th_core.toml` checks DRC, LVS and the extracted netlist, and runs the op-amp's loop in hold on th_core alone with its real loads. It gave SIGNOFF PASS, with pm_amp of 66.6 (typical), 72.2 (slow_hot), 67.1 (slow_cold) and 60.5 degrees (fast_cold) against 55. The picture is made from the built GDS by `scripts/layout_png.py` (`make layout-png`).
+
+Three planted faults are `[[fault]]` entries, each a patch in `tests/faults/` applied to a copy. A leg of the feedback divider left off its tap in the layout is caught by lvs in `signoff/th_core.toml`. A slipped decimal point in the degeneration resistor of th_gm is caught by pm_track (33.5 to 37.3 degrees). Both th_shift capacitors moved across the VDD leg, in the schematic and the layout alike, take pm_track only to 56.0 degrees at fast_cold, because the tap compensation capacitors still cover part of the tap, so that fault stays in as a listed miss in `signoff/pending`.
 
 ## Use
 
@@ -105,4 +107,4 @@ Wall times of each testbench in one `signoff run signoff/banhold.toml` with eigh
 | trim range, per sample | 16 s | 27 s (fast_cold) |
 | noise (typical only) | 8 s | 8 s (typical) |
 
-With only two runs on the machine, the tone testbench at fast_cold took 212 s and an offset sample at typical 210 s, so both miss the 3-minute aim by about 30 s (listed in `signoff/pending`). The whole `signoff run signoff/banhold.toml` took 17 min 40 s and `signoff run signoff/th_core.toml` 26 s. CI_TIMES
+With only two runs on the machine, the tone testbench at fast_cold took 212 s and an offset sample at typical 210 s, so both miss the 3-minute aim by about 30 s (listed in `signoff/pending`). In `.ci/run` on a fresh clone with an empty HOME, `signoff run signoff/banhold.toml` took 895 s and `signoff run signoff/th_core.toml` 15 s, and the whole of `.ci/run` 926 s (15 min 26 s), builds and tests included.
