@@ -3,16 +3,14 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-from measure import MeasureError, emit
+from measure import FALLBACK, MeasureError, emit, run_deck
 
 MOS = {"sg13_lv_nmos": "nsg13_lv_nmos", "sg13_lv_pmos": "nsg13_lv_pmos"}
 RULE = re.compile(r"^\*\s+skip\s+(gate|device|under)\s+(\S+)\s+(\S.*)$", re.I)
 PROBE = re.compile(r"^@n\.(\S+)\.nsg13_lv_[np]mos\[(vds|vdss)\]\s*=\s*(\S+)\s*$", re.I)
-FALLBACK = "Transient op started"
 
 
 def cards(text):
@@ -197,13 +195,8 @@ def main(argv=None):
         found, _ = subcircuits(texts)
         _, top = subcircuits([deck])
         kept = judged(devices(found, top, args.top), rules(template))
-        (folder / "headroom_run.sp").write_text(deck.replace("* PROBES", probes(kept)))
-        done = subprocess.run(["ngspice", "-b", "headroom_run.sp"], cwd=folder, capture_output=True, text=True)
-        (folder / "headroom_run.log").write_text(done.stdout + done.stderr)
-        errors = [line for line in (done.stdout + done.stderr).splitlines() if re.match(r"^\s*(error|fatal)\b", line, re.I)]
-        if done.returncode or errors:
-            raise MeasureError(f"ngspice failed: {errors[0] if errors else 'exit ' + str(done.returncode)}")
-        margin, path, label = read_log(done.stdout, kept, args.inputs.split(","))
+        text = run_deck(folder, "headroom_run", deck.replace("* PROBES", probes(kept)))
+        margin, path, label = read_log(text, kept, args.inputs.split(","))
         print(f"least headroom at {path}, input {label} V")
         emit({"headroom_mv": 1000 * margin, "devices_judged": float(len(kept))})
     except (MeasureError, OSError) as error:

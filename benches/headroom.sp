@@ -1,11 +1,6 @@
 Banhold headroom of every saturated device, DC in track at 0 and +-0.25 V differential input
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
-.include $ROOT/spice/th_shift.sp
-.include $ROOT/spice/th_gm.sp
-.include $ROOT/spice/th_bias.sp
-.include $ROOT/spice/th_dac.sp
-.include $ROOT/spice/th_cmp.sp
 .include $ROOT/spice/th_open.sp
 .include $ROOT/spice/th_top.sp
 .csparam supply={vdd}

@@ -1,5 +1,7 @@
 import math
 import os
+import re
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -9,8 +11,32 @@ class MeasureError(Exception):
     pass
 
 
+FALLBACK = "Transient op started"
+FAILED = re.compile(r"^\s*(error|fatal)\b|timestep too small|" + FALLBACK, re.I)
+
+
 def run_file(name):
     return Path(os.environ.get("SIGNOFF_DIR", ".")) / name
+
+
+def run_deck(folder, name, deck, ngspice="ngspice"):
+    """Writes NAME.sp into folder, runs it in batch there and returns its standard output.
+
+    The log NAME.log keeps the output with the error stream after it. The two are read
+    apart because ngspice buffers one and not the other, so in one stream they break
+    each other's lines. A non-zero exit, an error or fatal line, a time step too small
+    and an operating point that needed the transient fallback all fail."""
+    folder = Path(folder)
+    (folder / f"{name}.sp").write_text(deck)
+    done = subprocess.run([ngspice, "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    log = folder / f"{name}.log"
+    log.write_text(done.stdout + done.stderr)
+    if done.returncode:
+        raise MeasureError(f"ngspice ended with code {done.returncode} on {name}.sp, see {log}")
+    failed = [line for line in (done.stdout + "\n" + done.stderr).splitlines() if FAILED.search(line)]
+    if failed:
+        raise MeasureError(f"{log}: {failed[0].strip()}")
+    return done.stdout
 
 
 def numbers(path, number, line, width):

@@ -2,11 +2,10 @@
 import argparse
 import math
 import os
-import subprocess
 import sys
 from pathlib import Path
 
-from measure import MeasureError, emit
+from measure import MeasureError, emit, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = {
@@ -15,7 +14,6 @@ DECKS = {
 }
 HALF_RANGE = 31.5  # codes from the centre of 0 to 63 to either end
 SIGMAS = 4.5
-FALLBACK = "Transient op started"
 
 
 def prepare(template, header, netlist):
@@ -48,19 +46,8 @@ def read_figures(text, names, source):
 
 def simulate(name, folder, header, netlist, ngspice):
     template, names = DECKS[name]
-    deck = folder / f"{name}.sp"
-    deck.write_text(prepare((ROOT / template).read_text(), header, netlist))
-    log = folder / f"{name}.log"
-    with open(log, "w") as handle:
-        done = subprocess.run([ngspice, "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    text = log.read_text()
-    if done.returncode:
-        raise MeasureError(f"ngspice ended with code {done.returncode} on {deck}, see {log}")
-    failed = [line for line in text.splitlines()
-              if line.lower().startswith(("error", "fatal")) or "too small" in line or FALLBACK in line]
-    if failed:
-        raise MeasureError(f"{log}: {failed[0].strip()}")
-    return read_figures(text, names, log)
+    text = run_deck(folder, name, prepare((ROOT / template).read_text(), header, netlist), ngspice)
+    return read_figures(text, names, folder / f"{name}.log")
 
 
 def coverage(offset, code0, code63, trip, trip_swapped, span):

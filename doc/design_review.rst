@@ -132,7 +132,8 @@ second reading of the plan (row S1) came after the first circuits existed.
      - serious
      - The trim step no longer follows VDD. Two thirds of the DAC current come
        from the bias line and a third from VDD/4 across an rppd, so the step is
-       1.24 to 1.49 mV over the corners (was 0.88 to 1.19 mV). The sources at X
+       1.24 to 1.49 mV over the corners (was 0.88 to 1.19 mV, schematic
+       ``trim_range`` runs of 30 seeds). The sources at X
        are ten units a side, because the kit draws one length error for each
        instance. The residual after trim is at most one step, 1.47 mV, against
        the 2 mV row.
@@ -160,7 +161,7 @@ second reading of the plan (row S1) came after the first circuits existed.
        the common mode of the first-stage outputs, so the first stage has a low
        common-mode impedance. The cross-coupled pair is gone. The inner loop
        now has a gain of 0.11 to 0.27, and the CMFB loop in hold starts near 0
-       degrees. The margin script fails when the phase at its lowest frequency
+       degrees (schematic ``stability`` runs at the four corners). The margin script fails when the phase at its lowest frequency
        is more than 90 degrees from 0.
      - ``stability.pm_cmfb_load_deg`` (project row ``pm_cmfb_load``), the
        project's rows ``clock_stop_sample`` and ``clock_stop_cm``, and a unit

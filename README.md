@@ -99,7 +99,7 @@ Wall times of each testbench in one `signoff run signoff/banhold.toml` with eigh
 |---|---|---|
 | tone (3.6 us) | 209 s | 240 s (fast_cold) |
 | settling (190 ns) | 34 s | 43 s (slow_cold) |
-| stability (13 AC runs) | 16 s | 63 s (slow_cold) |
+| stability (17 AC runs) | 16 s | 63 s (slow_cold) |
 | startup (3 us) | 144 s | 180 s (fast_cold) |
 | offset with d_cosim (1.95 us), per sample | 242 s | 263 s (typical) |
 | clock stop (2.26 us) | 58 s | 68 s (fast_cold) |

@@ -82,6 +82,8 @@ These are the fixes for the cases C1 to C6 of the review table and for the misse
 - **Tap wiring of the feedback divider.** The first extracted run missed settling at slow_hot (0.513 mV against 0.5, where the schematic gives 0.031 mV). Runs with groups of wiring capacitors taken out put most of it on the two taps of the feedback th_shift, about 50 fF each, which the divider's own capacitors (236 fF, sized for the gate load of the tap) do not cover, so the divider lagged. A capacitor from fbp to mfbp across each tap's gate switch restores it. At slow_hot 90 fF gave 0.087 mV, 70 fF 0.40 mV and 125 fF 0.74 mV. XCcp and XCcn of th_core are 7.5 um cap_cmim (85 fF), and the extracted settling error is now 0.039 to 0.176 mV over the corners. Enlarging the capacitors inside th_shift instead would also have changed the input divider, which is not drawn, and it made slow_hot worse (0.58 mV at 14 um).
 - **Fingers extracted one by one.** Magic writes every finger as a device of its own, 674 PSP instances against 116 in the schematic, and the kit draws one mismatch sample for each instance. A tone run at typical on that netlist had not finished after 9.5 minutes, against 2.7 minutes on the schematic, and its mismatch would not have been the schematic's. `scripts/merge_fingers.py` folds the parallel fingers back into the schematic's devices with the drawn widths and junction areas, and keeps every capacitor. Both configurations simulate that netlist (`make extract`), and `signoff run signoff/th_core.toml` checks it against the schematic.
 - **Coupling capacitors.** Even folded, the 702 coupling capacitors of the extracted core made each Newton iteration 1.8 times as costly as on the schematic with ngspice's default sparse solver (the first 800 ns of the tone bench at typical, 48 s against 29 s). With KLU the same run took 31 s in the same time steps and iterations, so every whole-channel transient deck sets it.
+- **Planted fault covered by the compensation.** The first circuit fault, both th_shift capacitors moved across the VDD leg in the schematic and the layout, took pm_track to 45.8 degrees at typical before the tap compensation capacitors existed. With them it reaches only 56.0 degrees at fast_cold, so the faults check of the sign-off run no longer sees it. It stays in as a listed miss. The lead capacitor across the VDD leg of th_lead (62.9 degrees) and the compensation capacitors landed on VDD (66.7 degrees) were not caught either. A slipped decimal point in the degeneration resistor of th_gm (1.4 um for 14 um) takes pm_track to 33.5 to 37.3 degrees and is the caught circuit fault.
+- **Broken log lines in the command benches.** ngspice buffers its standard output and not its error stream, so with both sent to one file a gmin note could land in the middle of a printed figure. The headroom bench then lost a device's VDSAT. `run_deck` in `benches/measure.py` now reads the two streams apart for both command benches, and it also fails on a fatal line, a time step too small or the transient fallback.
 - **Whole-circuit runs over 3 minutes (open).** With the extracted core, the tone testbench takes 212 s at fast_cold and an offset sample 210 s at typical with two runs on the machine, against the 3-minute aim of R13. The schematic of the previous design took 162 s and 177 s with eight runs in parallel. The PSP instances that the review cases added (ten units for each source at X, four for each cascode) and the coupling capacitors both add to it, and we did not separate the two. The runs stay listed in `signoff/pending`.
 
 ## Op-amp (th_amp)
