@@ -465,12 +465,13 @@ proc compensation {track} {
     set d $::ports(divider)
     set yp [dict get $d yp]
     set xm [dict get $d xm]
-    set ybp 220.6
-    set ybn 222.2
+    set xe [dict get $d xe]
+    set ybp [expr {$yp - 16.4}]
+    set ybn [expr {$yp - 14.8}]
     link mfbp [expr {$xm + 3.1}] [expr {$yp - 1.8}] $ybp
     link mfbn [expr {$xm + 15.1}] [expr {$yp - 1.8}] $ybn
-    cap Ccmp.1 242.5 214.0 -2.0 -5.2 2.0 5.2
-    cap Ccmp.2 251.5 214.0 -2.0 -5.2 2.0 5.2
+    cap Ccmp.1 [expr {$xe + 18.6}] [expr {$yp - 23.0}] -2.0 -5.2 2.0 5.2
+    cap Ccmp.2 [expr {$xe + 27.6}] [expr {$yp - 23.0}] -2.0 -5.2 2.0 5.2
     landing Ccmp.1 t fbp $t(fbp)
     landing Ccmp.1 b mfbp $ybp
     landing Ccmp.2 t fbn $t(fbn)
