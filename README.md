@@ -107,4 +107,4 @@ Wall times of each testbench in one `signoff run signoff/banhold.toml` with eigh
 | trim range, per sample | 16 s | 27 s (fast_cold) |
 | noise (typical only) | 8 s | 8 s (typical) |
 
-With only two runs on the machine, the tone testbench at fast_cold took 212 s and an offset sample at typical 210 s, so both miss the 3-minute aim by about 30 s (listed in `signoff/pending`). In `.ci/run` on a fresh clone with an empty HOME, `signoff run signoff/banhold.toml` took 842 s and `signoff run signoff/th_core.toml` 16 s, and the whole of `.ci/run` 872 s (14 min 32 s), builds and tests included.
+With only two runs on the machine, the tone testbench at fast_cold took 212 s and an offset sample at typical 210 s, so both miss the 3-minute aim by about 30 s (listed in `signoff/pending`). In `.ci/run` on a fresh clone with an empty HOME, `signoff run signoff/banhold.toml` took 811 s and `signoff run signoff/th_core.toml` 15 s, and the whole of `.ci/run` 842 s (14 min 2 s), builds and tests included.
