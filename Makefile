@@ -3,7 +3,7 @@ CONFIG := signoff/banhold.toml
 CORNER ?= typical
 JOBS := $(shell nproc)
 
-.PHONY: all tone sim test test-python signoff char crossings layout extract layout-png clean
+.PHONY: all tone sim test test-python signoff char crossings sweep plots layout extract layout-png clean
 
 all: build/th_cal.vvp extract
 
@@ -36,6 +36,16 @@ char: all
 # CROSSINGS OF THE RANGES, outside CI
 crossings: all
 	$(PYTHON) scripts/crossings.py
+
+# MODEL SWEEP, outside CI
+# THD and SFDR of the model to Nyquist and over amplitude at every corner, beside a few
+# transistor points. The table and its plots go to doc/ (plots need matplotlib).
+sweep: all
+	$(PYTHON) scripts/sweep.py --jobs $(JOBS)
+	$(PYTHON) scripts/plots.py
+
+plots:
+	$(PYTHON) scripts/plots.py
 
 # LAYOUT AND EXTRACTION
 # Magic runs in build/layout and leaves its files there. A Tcl error stops the

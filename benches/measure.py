@@ -39,6 +39,46 @@ def run_deck(folder, name, deck, ngspice="ngspice"):
     return done.stdout
 
 
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def signoff_environment():
+    """$SIGNOFF_HEADER, $SIGNOFF_NETLIST and $SIGNOFF_DIR of a command bench, each of them set."""
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise MeasureError(f"{', '.join(missing)} not set")
+    return tuple(Path(os.environ[name]) for name in names)
+
+
+def prepare(template, header, netlist):
+    """The deck with the corner's models and the cells included under its title line."""
+    lines = template.replace("$ROOT", str(ROOT)).split("\n")
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:])
+
+
+def read_figures(text, names, source):
+    """Each name printed exactly once as 'name = value', with a finite value."""
+    found = {}
+    for line in text.splitlines():
+        name, sep, value = line.partition(" = ")
+        name = name.strip()
+        if not sep or name not in names:
+            continue
+        if name in found:
+            raise MeasureError(f"{source}: {name} printed twice")
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise MeasureError(f"{source}: not a number in {line.strip()!r}") from None
+        if not math.isfinite(found[name]):
+            raise MeasureError(f"{source}: {name} is not finite")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"{source}: no {', '.join(missing)}")
+    return found
+
+
 def numbers(path, number, line, width):
     """The finite numbers of one line, exactly `width` of them."""
     words = line.split()

@@ -1,11 +1,10 @@
 #!/usr/bin/env python3
 import argparse
 import math
-import os
 import sys
 from pathlib import Path
 
-from measure import MeasureError, emit, run_deck
+from measure import MeasureError, emit, prepare, read_figures, run_deck, signoff_environment
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = {
@@ -14,34 +13,6 @@ DECKS = {
 }
 HALF_RANGE = 31.5  # codes from the centre of 0 to 63 to either end
 SIGMAS = 4.5
-
-
-def prepare(template, header, netlist):
-    """The deck with the corner's models and the cells included under its title line."""
-    lines = template.replace("$ROOT", str(ROOT)).split("\n")
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:])
-
-
-def read_figures(text, names, source):
-    """Each name printed exactly once as 'name = value', with a finite value."""
-    found = {}
-    for line in text.splitlines():
-        name, sep, value = line.partition(" = ")
-        name = name.strip()
-        if not sep or name not in names:
-            continue
-        if name in found:
-            raise MeasureError(f"{source}: {name} printed twice")
-        try:
-            found[name] = float(value)
-        except ValueError:
-            raise MeasureError(f"{source}: not a number in {line.strip()!r}") from None
-        if not math.isfinite(found[name]):
-            raise MeasureError(f"{source}: {name} is not finite")
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise MeasureError(f"{source}: no {', '.join(missing)}")
-    return found
 
 
 def simulate(name, folder, header, netlist, ngspice):
@@ -90,11 +61,7 @@ def main(argv=None):
     parser.add_argument("--ngspice", default="ngspice")
     args = parser.parse_args(argv)
     try:
-        names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
-        missing = [name for name in names if not os.environ.get(name)]
-        if missing:
-            raise MeasureError(f"{', '.join(missing)} not set")
-        header, netlist, folder = (Path(os.environ[name]) for name in names)
+        header, netlist, folder = signoff_environment()
         channel = simulate("channel", folder, header, netlist, args.ngspice)
         comparator = simulate("comparator", folder, header, netlist, args.ngspice)
         emit(coverage(channel["offset_mv"], channel["code0_mv"], channel["code63_mv"],

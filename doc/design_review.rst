@@ -52,7 +52,7 @@ second reading of the plan (row S1) came after the first circuits existed.
      - One code is 1 mV differential, the DAC current is VDD/4 across an rppd,
        and the applied code is (c1 + c2 + 1)/2.
      - ``offset.offset_after_mv`` at every corner with mismatch, and the
-       controller testbench sweep across one step
+       logic bench's sweep across one step (``logic.failures``)
    * - R6
      - The S common-mode loop sees about 1.05 pF in track and 0.1 pF in hold, so
        a loop with 76 degrees in track keeps about 25 in hold.

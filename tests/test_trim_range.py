@@ -1,41 +1,26 @@
-import io
 import math
-import os
 import sys
 import tempfile
 import unittest
-from contextlib import redirect_stderr, redirect_stdout
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tests"))
 import measure  # noqa: E402
 import trim_range  # noqa: E402
+from command import run_main  # noqa: E402
 
 CASES = ROOT / "tests/cases"
 FAKE = str(CASES / "fake_ngspice.py")
 
 
 def run(folder, environment=None, header=True):
-    saved = dict(os.environ)
-    os.environ.update({"SIGNOFF_DIR": folder, "SIGNOFF_NETLIST": str(Path(folder) / "cells.spice")})
+    given = {"SIGNOFF_DIR": folder, "SIGNOFF_NETLIST": str(Path(folder) / "cells.spice")}
     if header:
-        os.environ["SIGNOFF_HEADER"] = str(Path(folder) / "header.spice")
-    else:
-        os.environ.pop("SIGNOFF_HEADER", None)
-    os.environ.update(environment or {})
-    out, err = io.StringIO(), io.StringIO()
-    try:
-        with redirect_stdout(out), redirect_stderr(err):
-            code = trim_range.main(["--ngspice", FAKE])
-    finally:
-        os.environ.clear()
-        os.environ.update(saved)
-    figures = {}
-    for line in out.getvalue().splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name] = float(value)
-    return code, figures, err.getvalue()
+        given["SIGNOFF_HEADER"] = str(Path(folder) / "header.spice")
+    given.update(environment or {})
+    return run_main(trim_range.main, ["--ngspice", FAKE], given, removed=() if header else ("SIGNOFF_HEADER",))
 
 
 class Coverage(unittest.TestCase):

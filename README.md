@@ -29,9 +29,11 @@ The core (th_amp, both C_H, th_steer, th_lead and the feedback th_shift) is draw
 | offset after calibration, worst of 4 samples | at most 2 mV | 0.77 | 1.43 | 0.70 | 0.66 | met |
 | offset before trim, worst of 4 samples | printed | 14.6 | 14.0 | 12.5 | 14.6 | printed |
 | calibration time | at most 2000 ns | 1425.5 | 1425.5 | 1425.5 | 1425.4 | met |
-| model agreement | at most 3 dB | | | | | model not built yet |
+| model agreement, THD of the model against the transistors | at most 3 dB | 0.50 | 0.59 | 0.74 | 0.69 | met |
 | noise, .noise in track plus 2kT/C_H | at most 200 uV (stretch) | 878 | | | | missed, stretch |
-| logic bench, reset test, flow | 0 failures, no negative slack | | | | | not built yet |
+| logic bench failures, unknown outputs after reset | 0 | 0, 0 | | | | met |
+| setup and hold slack of th_cal, slow and fast Liberty, 5 % derate | at least 0 ns | 0.63, 0.12 | | | | met |
+| detailed route violations of th_cal | 0 | 0 | | | | met |
 
 The project's own rows, from the same run:
 
@@ -43,6 +45,7 @@ The project's own rows, from the same run:
 | least VDS - VDSAT of every saturated MOS, 0 and +-0.25 V | at least 0 mV | 68.6 | 27.0 | 36.8 | 93.1 |
 | tone at the G_min gates during the search, worst of 4 samples | at most 0.05 mV | 0.00006 | 0.00009 | 0.00010 | 0.00011 |
 | trim range use, sigma of 30 samples | at most 1 | 0.58 | 0.56 | 0.67 | 0.59 |
+| trim DAC DNL as the model takes it (schematic) | at most 0.5 LSB | 0.21 | 0.27 | 0.23 | 0.17 |
 
 Other figures from the same run:
 
@@ -62,7 +65,15 @@ These figures come from one `signoff run signoff/banhold.toml` of this tree on 2
 
 `layout/th_core.tcl` draws th_core with the kit's device generators in 254 x 260 um (66145 um2). The hold capacitors are a common-centroid array of four unit cap_cmim a side inside a ring of dummies, the rppd legs of the feedback divider and of th_lead are interdigitated with a dummy at each end, the op-amp's input pair and cascodes are common-centroid and its loads interdigitated, and the two steering sides are mirrored about the axis of the hold capacitors. `make layout` writes `build/layout/th_core.gds`, and `make extract` folds Magic's netlist of it into one device for each schematic device (`scripts/merge_fingers.py`), which both configurations simulate. `signoff run signoff/th_core.toml` checks DRC, LVS and the extracted netlist, and runs the op-amp's loop in hold on th_core alone with its real loads. It gave SIGNOFF PASS, with pm_amp of 66.6 (typical), 72.2 (slow_hot), 67.1 (slow_cold) and 60.5 degrees (fast_cold) against 55. The picture is made from the built GDS by `scripts/layout_png.py` (`make layout-png`).
 
-Three planted faults are `[[fault]]` entries, each a patch in `tests/faults/` applied to a copy. A leg of the feedback divider left off its tap in the layout is caught by lvs in `signoff/th_core.toml`. A slipped decimal point in the degeneration resistor of th_gm is caught by pm_track (33.5 to 37.3 degrees). Both th_shift capacitors moved across the VDD leg, in the schematic and the layout alike, take pm_track only to 56.0 degrees at fast_cold, because the tap compensation capacitors still cover part of the tap, so that fault stays in as a listed miss in `signoff/pending`.
+## Model, logic and datasheet
+
+`model/th_model.sv` is a real-number model of the channel: each path's gain, its third- and fifth-order terms and its nonlinear input capacitance, the lead network in G_mff, the G_meff pole with C_H, offset, the 64 currents of the trim DAC and the comparator. The model bench fits it at each corner from block simulations (`benches/model_paths.sp`, `benches/model_dac.sp`), runs its tone and the transistors' tone, and holds the two THD figures within 3 dB. HD3 is what both must get right: the G_min and G_mfb units cancel their cubic terms, G_mff's quarter-swing gates leave a static residue, and a nonlinear capacitance of the input path adds a quadrature part that grows toward Nyquist and at slow corners (`doc/design_notes.md`). `make sweep` records THD and SFDR of the model to Nyquist and over amplitude at every corner, beside a few transistor points, in `doc/sweep.csv` and two plots.
+
+The logic bench runs th_cal against the model in Icarus over offsets across and beyond the trim range, a stuck comparator and resets in the middle of the sequence, and a reset test that counts unknown outputs. The flow bench takes th_cal through the kit's stock OpenROAD flow (`flow/run_flow.py`) and times the routed design at the slow and fast Liberty corners with a 5 % derate.
+
+`doc/datasheet.md` is the datasheet: pins, conditions, every row at every corner, THD and SFDR against frequency and amplitude, the calibration sequence, power by block and the layout.
+
+Five planted faults are `[[fault]]` entries, each a patch in `tests/faults/` applied to a copy. A leg of the feedback divider left off its tap in the layout is caught by lvs in `signoff/th_core.toml`. A slipped decimal point in the degeneration resistor of th_gm is caught by pm_track (33.5 to 37.3 degrees). Bit 4 of the trim DAC drawn at the width of bit 3 moves the model's DAC table and is caught by the DNL row. The rounding of the mean code dropped from th_cal is caught by the logic bench. Both th_shift capacitors moved across the VDD leg, in the schematic and the layout alike, take pm_track only to 56.0 degrees at fast_cold, because the tap compensation capacitors still cover part of the tap, so that fault stays in as a listed miss in `signoff/pending`.
 
 ## Use
 
@@ -73,9 +84,9 @@ make tone
 make test
 ```
 
-`make tone` first draws and extracts the core (`make layout`, `make extract`), because every whole-circuit testbench simulates it extracted. `make sim BENCH=settling CORNER=slow_hot` runs one testbench at one corner, and `make signoff` runs the whole sign-off of both configurations (`signoff/banhold.toml` for the channel and `signoff/th_core.toml` for the drawn core), which `.ci/run` also does. `make crossings` runs each block's shortest testbench at the crossings of the supply, temperature and process ranges, outside CI (see `doc/crossings.md`).
+`make tone` first draws and extracts the core (`make layout`, `make extract`), because every whole-circuit testbench simulates it extracted. `make sim BENCH=settling CORNER=slow_hot` runs one testbench at one corner, and `make signoff` runs the whole sign-off of both configurations (`signoff/banhold.toml` for the channel and `signoff/th_core.toml` for the drawn core), which `.ci/run` also does. `make crossings` runs each block's shortest testbench at the crossings of the supply, temperature and process ranges, outside CI (see `doc/crossings.md`), and `make sweep` the model's THD and SFDR sweep with its plots.
 
-The project needs `signoff`, the sign-off command installed on these machines (`signoff help`). Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints. It also needs ngspice 45 with d_cosim and its Icarus bridge, Icarus Verilog, Magic, KLayout, Python 3 with NumPy, and the IHP SG13G2 PDK under `$PDK_ROOT`. ngspice lower-cases the path of the controller image, so the project must sit in a lower-case path (`.ci/run` copies itself into one otherwise).
+The project needs `signoff`, the sign-off command installed on these machines (`signoff help`). Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints. It also needs ngspice 45 with d_cosim and its Icarus bridge, Icarus Verilog, Magic, KLayout, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with NumPy (and matplotlib for `make sweep`), and the IHP SG13G2 PDK under `$PDK_ROOT`. ngspice lower-cases the path of the controller image, so the project must sit in a lower-case path (`.ci/run` copies itself into one otherwise).
 
 ## Layout of the project
 
@@ -83,13 +94,15 @@ The project needs `signoff`, the sign-off command installed on these machines (`
 |---|---|
 | `spice/` | one subcircuit a block, `th_top` and `th_open` (the channel with its loop-break pairs brought out), and the digital boundary `th_cal_io.inc` |
 | `rtl/th_cal.sv` | calibration controller |
-| `benches/` | signoff testbenches (tone, settling, stability, startup, offset, noise, clock stop, headroom, trim range, and the core's own stability deck) and their measurement scripts |
+| `model/` | the real-number model of the channel and its tone testbench |
+| `flow/` | th_cal's configuration of the stock OpenROAD flow and the script that runs and times it |
+| `benches/` | signoff testbenches (tone, settling, stability, startup, offset, noise, clock stop, headroom, trim range, model, logic, and the core's own stability deck) and their measurement scripts |
 | `benches/blocks/` | block decks, benches of the configuration that no row uses (`make char CORNER=slow_hot` runs them at one corner) |
 | `layout/` | `th_core.tcl`, the Magic script that draws the core, and `extract.toml`, which `make extract` uses for Magic's own netlist |
-| `scripts/` | the finger folding of the extracted netlist, the layout picture, the crossings runner and the junction calculator |
+| `scripts/` | the finger folding of the extracted netlist, the layout picture, the crossings runner, the model sweep and its plots, and the junction calculator |
 | `signoff/` | both configurations, the locked limits and the pending list |
 | `tests/` | tests of the measurement scripts and the controller, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | design notes and the design review table |
+| `doc/` | the datasheet, design notes, the design review table and the model sweep |
 
 ## Run times
 

@@ -58,6 +58,62 @@ Unless a testbench or corner is named, the figures in this list are schematic fi
 - **Offset testbench too slow.** The first offset testbench (2.3 us with a 100 ps step limit) took 3 min 50 s at typical, over the 3-minute aim for a whole-circuit run. Reset now ends at 200 ns, one tone period is averaged after calibration instead of two, and the step limit is 400 ps, which gave the same offsets to 0.1 uV. It now takes about 2 min 50 s.
 - **Operating point at slow_cold.** The DC solution failed at slow_cold (gmin and source stepping), and ngspice fell back to a transient operating point in the tone, settling and offset benches. The dump node floats in track, where both hold switches are off. Two long NMOS keepers (0.15/20 um, about 1 Mohm) now tie it to the S nodes, and the operating point converges directly at every corner.
 
+## Real-number model (th_model)
+
+`model/th_model.sv` integrates C_H dvout/dt = i_dac - (i_min + i_fb + i_ff) + G_meff(0) v_os in 10 ps steps while clk is high, and holds vout while it is low. Each path gives g (v + a3 v^3 + a5 v^5 + d3 v^2 dv/dt) of its own input, and G_mff sees vout through the lead (1 + s/wz)/(1 + s/wp). The trim DAC is a table of its 64 currents, and the comparator decides 2 ns into hold on vout plus its offset, with the sign that cmp_swap sets.
+
+The model bench (`benches/model.py`) fits every parameter at the corner from two block decks and writes them to `model_params.txt` in its run folder. `benches/model_paths.sp` is the channel of th_open in track with an ammeter on each path's output, and reads each path against its own input (a DC sweep over +-0.4 V, an AC run, and the admittance about +-0.2 V). `benches/model_dac.sp` runs th_bias and th_dac over the 64 codes with X held at VDD - 0.25 V. C_H comes from its four cap_cmim units. The bench then runs the model's tone and the transistors' tone (the deck of the THD row, extracted core) and prints both.
+
+What sets HD3, from the transistors' samples and the fitted paths:
+
+- HD2 is below -98 dBc at every corner without mismatch, so only odd terms are kept.
+- The G_min and G_mfb units see the same gate swing (half of vin or vout), and their cubic terms cancel to 1 % (a3 -0.0231 against -0.0233 /V2 at typical). The G_mff gates see a quarter of vout, so its cubic is under a third as large (-0.0066 /V2). The loop is left with a3_meff - a3_min = +0.0040 /V2, a static HD3 of -84.2 dBc at typical.
+- The transistors' HD3 phasor at typical lies 146 degrees from the cube of the fundamental, so a third of it is in quadrature. It is already there in track. Samples at 11 ns (track), 13.5, 18 and 24 ns (hold) gave the same phasor to 0.3 dB, so the hold phase adds nothing.
+- The quadrature comes mostly from the input path. Its admittance about +-0.2 V shows a nonlinear capacitance, d3 of -21 ps/V2 at typical, -72 at slow_hot and -131 at slow_cold, while G_mfb's stays within +-8 ps/V2. We have not isolated the device behind it.
+
+| Figure (model bench, extracted core) | typical | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|
+| THD of the model (dBc) | -82.1 | -82.9 | -79.4 | -81.9 |
+| THD of the transistors (dBc) | -81.6 | -82.3 | -78.7 | -81.2 |
+| difference (dB), row at most 3 | 0.50 | 0.59 | 0.74 | 0.69 |
+| static HD3 of the fitted terms (dBc) | -84.2 | -87.8 | -85.3 | -83.4 |
+| G_meff(0) (mS) | 0.791 | 0.691 | 0.781 | 0.904 |
+| C_H/G_meff(0) (ns) | 1.01 | 1.27 | 1.13 | 0.80 |
+| trim step (mV), DNL (LSB) | 1.43, 0.21 | 1.44, 0.27 | 1.26, 0.23 | 1.44, 0.17 |
+
+Figures from `signoff sim signoff/banhold.toml model --corner C` on this tree.
+
+- **Static terms alone.** The first model had only the cubic and fifth-order terms. It gave -82.6, -85.4 and -82.1 dBc at typical, slow_hot and fast_cold against the transistors' -81.6, -82.3 and -81.2, so slow_hot missed the row at 3.08 dB. Its in-phase HD3 agreed with the transistors' to 20 %, but it had only 40 to 70 % of their quadrature. The d3 term, fitted from the admittance runs, brings every corner within 0.8 dB.
+- **X forced by sources.** The paths were first read with X held by voltage sources and th_core in hold. At slow_cold its operating point failed gmin and source stepping and fell back to a transient one. The paths are now read in the running loop, where X also moves as it does in the channel.
+- **Lead from the currents.** The lead network was first fitted to the G_mff current over vout. In the loop that ratio also carries X's own motion through the pairs, and at slow_hot the fit came out as a lag. It is now fitted to the G_mff gate voltage over vout (zero 140 to 231 MHz, pole 315 to 532 MHz).
+- **Tight tolerances at slow_cold.** With reltol of 1e-5 the channel's operating point needed the transient fallback at slow_cold, and with 1e-4 it still did once the planted DAC fault was applied, so that fault's row gave no value there. The deck now keeps ngspice's default tolerances, where it converges in both cases. Every fitted term at typical and slow_cold agreed with the 1e-4 fit to 0.05 % (a5 to 3 %).
+
+## Calibration logic around the model
+
+`benches/logic_tb.sv` runs th_cal against th_model in Icarus, with a full-scale 5 MHz tone at the pins through every calibration. The logic bench fits the model at typical from the blocks first, as the model bench does. Before each case th_cal is held in reset, and the bench steps the model through all 64 codes with either comparator polarity. The largest code that keeps the bit in each search gives the expected codes, so the expectation never comes from th_cal itself. The offsets are given in trim steps of the fitted model, so the cases keep their place in the range at any corner. `benches/reset_tb.sv` starts with clock, reset and comparator unknown, and counts every unknown output bit from the first reset on.
+
+| Case | Calibrations |
+|---|---|
+| offset swept across one trim step | 6 |
+| offsets across the range, comparator offsets of both signs | 12 |
+| offsets beyond either end, code must end at 0 or 63 | 4 |
+| comparator stuck high and stuck low | 2 |
+| reset while settling, in each search, at two strobes, on a decision edge, while the mean is applied, after cal_done, each followed by a full calibration | 7 |
+
+- **Step taken as 1 mV.** The first bench placed its offsets in millivolts for a 1 mV step. With the fitted step of 1.43 mV the range reaches 45 mV, so the cases meant to lie beyond it (40 and 45 mV) were inside, and four saturation checks failed. The offsets are now in steps of the scanned model.
+- **Ties.** An offset that puts a search level exactly on a code level makes the decision depend on how far vout has settled, which differs between the scan's one-cycle steps and the search's three-cycle gaps. The offsets stay at least 0.05 step from such a tie.
+- **Reset of cmp_en.** With cmp_en reset only synchronously, the reset test counts 3 unknown bits, so the falling-edge register keeps its asynchronous reset.
+
+## Calibration logic through the stock flow
+
+`flow/run_flow.py` takes th_cal through OpenROAD-flow-scripts for ihp-sg13g2, with both Liberty corners (CORNERS = slow fast) and a 5 % derate in the SDC. It then times the routed design again in its own openroad session at both corners, with the project's SDC and the extracted SPEF, and reads the violation count that the detailed router leaves.
+
+- **No corner on report_worst_slack.** This OpenSTA refuses `report_worst_slack -corner` (STA-0562). The script uses `sta::worst_slack -max|-min -corner`, one line for each check and corner.
+- **Flow writes where make runs.** The flow's final report writes a file in its working folder, and the installed flow is writable here. make runs in the run folder with `-f $FLOW_HOME/Makefile`, and WORK_HOME points there too. The folder is emptied first, so a stale report can never be read.
+- **Tracks.** The platform's tracks miss the cells' 0.48 by 0.42 um grid. With our own tracks and a layer adjustment of 0.3, routing took 24 s instead of 66 s, both clean.
+- **Decap cells** are kept out of the fill, because the fill goes in after routing and the router never saw their Metal1.
+- **cmp_en** gates the comparator's strobe window, which opens 1.9 ns after clk falls at fast_cold. It gets 1.5 ns from the falling edge at the port, and is the worst setup path.
+
 ## Review cases and crossings
 
 These are the fixes for the cases C1 to C6 of the review table and for the misses found at the crossings of the ranges (`doc/crossings.md`). Figures are schematic runs with `signoff sim` unless they say extracted.
