@@ -57,7 +57,7 @@ Other figures from the same run:
 - The G_min and G_mff pairs keep at least 210 and 119 mV of VDS above VDSAT at the tone peak.
 - The op-amp output stage carries 55 % of the noise estimate.
 
-These figures come from one `signoff run signoff/banhold.toml` of this tree on 2026-12-23, and `.ci/run` on a fresh clone gave the same values (SIGNOFF OPEN, with every unmet item in `signoff/pending`).
+These figures come from `.ci/run` on a fresh clone of this tree on 2026-12-23 (SIGNOFF OPEN, with every unmet item in `signoff/pending`), and one `signoff run signoff/banhold.toml` in the working tree gave the same values.
 
 ## The drawn core
 
@@ -106,18 +106,22 @@ The project needs `signoff`, the sign-off command installed on these machines (`
 
 ## Run times
 
-Wall times of each testbench in one `signoff run signoff/banhold.toml` with eight runs in parallel on 8 cores, on the extracted core. The design review (R13) aims at 3 minutes for each whole-circuit run on one thread.
+Wall times of each testbench in `.ci/run` on a fresh clone with an empty HOME, eight runs in parallel on 8 cores, on the extracted core. The design review (R13) aims at 3 minutes for each whole-circuit run on one thread.
 
 | Testbench | typical | longest run (corner) |
 |---|---|---|
-| tone (3.6 us) | 209 s | 240 s (fast_cold) |
-| settling (190 ns) | 34 s | 43 s (slow_cold) |
-| stability (17 AC runs) | 16 s | 63 s (slow_cold) |
-| startup (3 us) | 144 s | 180 s (fast_cold) |
-| offset with d_cosim (1.95 us), per sample | 242 s | 263 s (typical) |
-| clock stop (2.26 us) | 58 s | 68 s (fast_cold) |
-| headroom (3 operating points) | 5 s | 13 s (slow_cold) |
-| trim range, per sample | 16 s | 27 s (fast_cold) |
-| noise (typical only) | 8 s | 8 s (typical) |
+| tone (3.6 us) | 162 s | 169 s (slow_cold) |
+| settling (190 ns) | 31 s | 32 s (fast_cold) |
+| stability (17 AC runs) | 13 s | 46 s (slow_cold) |
+| startup (3 us) | 118 s | 135 s (fast_cold) |
+| offset with d_cosim (1.95 us), per sample | 184 s | 220 s (fast_cold) |
+| clock stop (2.26 us) | 49 s | 53 s (slow_hot) |
+| headroom (3 operating points) | 4 s | 11 s (slow_cold) |
+| trim range, per sample | 14 s | 17 s (fast_cold) |
+| noise (typical only) | 10 s | 10 s (typical) |
+| model (block decks, model tone, transistors' tone) | 222 s | 241 s (slow_cold) |
+| model_params (block decks alone) | 17 s | 20 s (slow_cold) |
+| logic (Icarus, no corners) | 148 s | |
+| flow (OpenROAD, no corners) | 87 s | |
 
-With only two runs on the machine, the tone testbench at fast_cold took 212 s and an offset sample at typical 210 s, so both miss the 3-minute aim by about 30 s (listed in `signoff/pending`). In `.ci/run` on a fresh clone with an empty HOME, `signoff run signoff/banhold.toml` took 811 s and `signoff run signoff/th_core.toml` 15 s, and the whole of `.ci/run` 842 s (14 min 2 s), builds and tests included.
+An offset sample and the model bench miss the 3-minute aim (listed in `signoff/pending`). In an earlier run with only two runs on the machine, the tone took 212 s, so these times move by a fifth with the load. `signoff run signoff/banhold.toml` took 1089 s, with its faults, and `signoff run signoff/th_core.toml` 18 s. The whole of `.ci/run` took 1134 s (18 min 54 s), builds and tests included.

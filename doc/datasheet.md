@@ -40,7 +40,7 @@ The sign-off corners are typical (tt, 1.2 V, 27 C), slow_hot (ss, 1.08 V, 105 C,
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/banhold.toml` of this tree on 2026-12-23. The core (th_amp, both C_H, th_steer, th_lead and the feedback th_shift) is drawn and extracted, and every whole-circuit row simulates that extracted core with its parasitic capacitance. The other blocks run from their schematics with estimated wire loads. "Extracted" marks a figure of the whole channel on transistors with the extracted core, "schematic" one of blocks alone, "model" one of the real-number model and "logic" one of th_cal in Icarus or through the flow.
+Every figure below comes from `signoff run signoff/banhold.toml` in `.ci/run` on a fresh clone of this tree on 2026-12-23. The core (th_amp, both C_H, th_steer, th_lead and the feedback th_shift) is drawn and extracted, and every whole-circuit row simulates that extracted core with its parasitic capacitance. The other blocks run from their schematics with estimated wire loads. "Extracted" marks a figure of the whole channel on transistors with the extracted core, "schematic" one of blocks alone, "model" one of the real-number model and "logic" one of th_cal in Icarus or through the flow.
 
 | Row | Source | Limit | typical | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|---|
@@ -140,4 +140,4 @@ The core is drawn by `layout/th_core.tcl` in 254 x 260 um. The hold capacitors a
 
 - The noise stretch row (200 uV) is missed at 878 uV. The PMOS sources at X carry 1.75 mA with little headroom, and the op-amp's output stage carries 55 % of the estimate. The figure is an estimate from .noise in track plus 2kT/C_H, because ngspice has no periodic noise analysis.
 - The planted fault that moves both th_shift capacitors across the VDD leg is not caught. The tap compensation capacitors of th_core cover part of the tap, and pm_track falls only to 56.0 degrees at fast_cold against 55. It stays a listed miss.
-- The design review aims at 3 minutes for each whole-circuit run on one thread. With the extracted core the tone takes 212 s and an offset sample 210 s.
+- The design review aims at 3 minutes for each whole-circuit run on one thread. With the extracted core an offset sample took up to 220 s and the model bench 241 s in the CI run.

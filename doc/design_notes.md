@@ -81,7 +81,7 @@ What sets HD3, from the transistors' samples and the fitted paths:
 | C_H/G_meff(0) (ns) | 1.01 | 1.27 | 1.13 | 0.80 |
 | trim step (mV), DNL (LSB) | 1.43, 0.21 | 1.44, 0.27 | 1.26, 0.23 | 1.44, 0.17 |
 
-Figures from `signoff sim signoff/banhold.toml model --corner C` on this tree.
+Figures from the model bench in `.ci/run` on a fresh clone of this tree (2026-12-23). `signoff sim signoff/banhold.toml model --corner C` gives the same.
 
 - **Static terms alone.** The first model had only the cubic and fifth-order terms. It gave -82.6, -85.4 and -82.1 dBc at typical, slow_hot and fast_cold against the transistors' -81.6, -82.3 and -81.2, so slow_hot missed the row at 3.08 dB. Its in-phase HD3 agreed with the transistors' to 20 %, but it had only 40 to 70 % of their quadrature. The d3 term, fitted from the admittance runs, brings every corner within 0.8 dB.
 - **X forced by sources.** The paths were first read with X held by voltage sources and th_core in hold. At slow_cold its operating point failed gmin and source stepping and fell back to a transient one. The paths are now read in the running loop, where X also moves as it does in the channel.
