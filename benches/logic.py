@@ -4,7 +4,6 @@ import os
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import model
@@ -102,10 +101,9 @@ def main(argv=None):
         if not params.is_file():
             raise MeasureError(f"no parameter file {params}")
 
-        with ThreadPoolExecutor(max_workers=len(BENCHES)) as pool:
-            runs = [pool.submit(bench, folder, params, source, top, figure, marker, exact, args.iverilog, args.vvp)
-                    for source, top, figure, marker, exact in BENCHES]
-            figures = {entry[2]: run.result() for entry, run in zip(BENCHES, runs)}
+        figures = {}
+        for source, top, figure, marker, exact in BENCHES:
+            figures[figure] = bench(folder, params, source, top, figure, marker, exact, args.iverilog, args.vvp)
         emit(figures)
     except (MeasureError, OSError) as error:
         print(f"logic: {error}", file=sys.stderr)

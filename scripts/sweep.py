@@ -76,10 +76,13 @@ def main(argv=None):
     out = ROOT / args.out
     out.mkdir(parents=True, exist_ok=True)
     try:
-        with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-            points = []
-            if not args.no_transistors:
-                points = [pool.submit(transistor_points, corner, out / f"points_{corner}") for corner in POINT_CORNERS]
+        # Each corner's transistor points run three ngspice at once, so the model's runs
+        # take the cores that are left.
+        transistor_jobs = 0 if args.no_transistors else len(POINT_CORNERS)
+        model_jobs = max(1, args.jobs - len(model.POINTS) * transistor_jobs)
+        with ThreadPoolExecutor(max_workers=max(1, transistor_jobs)) as slow, ThreadPoolExecutor(max_workers=model_jobs) as pool:
+            points = [slow.submit(transistor_points, corner, out / f"points_{corner}")
+                      for corner in POINT_CORNERS[:transistor_jobs]]
             params = dict(zip(CORNERS, pool.map(
                 lambda corner: signoff_sim("model_params", corner, out / f"params_{corner}") / "model_params.txt",
                 CORNERS)))
