@@ -106,22 +106,22 @@ The project needs `signoff`, the sign-off command installed on these machines (`
 
 ## Run times
 
-Wall times of each testbench in `.ci/run` on a fresh clone with an empty HOME, eight runs in parallel on 8 cores, on the extracted core. The design review (R13) aims at 3 minutes for each whole-circuit run on one thread.
+Wall times of each testbench in the last `.ci/run` on a fresh clone with an empty HOME, eight runs in parallel on 8 cores, on the extracted core. The design review (R13) aims at 3 minutes for each whole-circuit run on one thread.
 
 | Testbench | typical | longest run (corner) |
 |---|---|---|
-| tone (3.6 us) | 162 s | 169 s (slow_cold) |
-| settling (190 ns) | 31 s | 32 s (fast_cold) |
-| stability (17 AC runs) | 13 s | 46 s (slow_cold) |
-| startup (3 us) | 118 s | 135 s (fast_cold) |
-| offset with d_cosim (1.95 us), per sample | 184 s | 220 s (fast_cold) |
-| clock stop (2.26 us) | 49 s | 53 s (slow_hot) |
-| headroom (3 operating points) | 4 s | 11 s (slow_cold) |
-| trim range, per sample | 14 s | 17 s (fast_cold) |
-| noise (typical only) | 10 s | 10 s (typical) |
-| model (block decks, model tone, transistors' tone) | 222 s | 241 s (slow_cold) |
-| model_params (block decks alone) | 17 s | 20 s (slow_cold) |
-| logic (Icarus, no corners) | 148 s | |
-| flow (OpenROAD, no corners) | 87 s | |
+| tone (3.6 us) | 156 s | 164 s (fast_cold) |
+| settling (190 ns) | 30 s | 31 s (fast_cold) |
+| stability (17 AC runs) | 13 s | 44 s (slow_cold) |
+| startup (3 us) | 115 s | 125 s (fast_cold) |
+| offset with d_cosim (1.95 us), per sample | 156 s | 169 s (fast_cold) |
+| clock stop (2.26 us) | 40 s | 43 s (fast_cold) |
+| headroom (3 operating points) | 3 s | 10 s (slow_cold) |
+| trim range, per sample | 11 s | 15 s (slow_cold) |
+| noise (typical only) | 8 s | 8 s (typical) |
+| model (block decks, model tone, transistors' tone) | 170 s | 182 s (slow_cold) |
+| model_params (block decks alone) | 11 s | 17 s (slow_cold) |
+| logic (Icarus, no corners) | 133 s | |
+| flow (OpenROAD, no corners) | 64 s | |
 
-An offset sample and the model bench miss the 3-minute aim (listed in `signoff/pending`). In an earlier run with only two runs on the machine, the tone took 212 s, so these times move by a fifth with the load. `signoff run signoff/banhold.toml` took 1089 s, with its faults, and `signoff run signoff/th_core.toml` 18 s. The whole of `.ci/run` took 1134 s (18 min 54 s), builds and tests included.
+In this run every whole-circuit run stayed under 3 minutes (the model bench's own tone took 153 to 163 s). The fresh-clone run before it, of nearly the same tree, gave an offset sample 220 s and the model bench 241 s, so these times move by a quarter with the load, and the aim stays listed in `signoff/pending`. `signoff run signoff/banhold.toml` took 958 s, with its faults, and `signoff run signoff/th_core.toml` 16 s. The whole of `.ci/run` took 1000 s (16 min 40 s), builds and tests included.

@@ -140,4 +140,4 @@ The core is drawn by `layout/th_core.tcl` in 254 x 260 um. The hold capacitors a
 
 - The noise stretch row (200 uV) is missed at 878 uV. The PMOS sources at X carry 1.75 mA with little headroom, and the op-amp's output stage carries 55 % of the estimate. The figure is an estimate from .noise in track plus 2kT/C_H, because ngspice has no periodic noise analysis.
 - The planted fault that moves both th_shift capacitors across the VDD leg is not caught. The tap compensation capacitors of th_core cover part of the tap, and pm_track falls only to 56.0 degrees at fast_cold against 55. It stays a listed miss.
-- The design review aims at 3 minutes for each whole-circuit run on one thread. With the extracted core an offset sample took up to 220 s and the model bench 241 s in the CI run.
+- The design review aims at 3 minutes for each whole-circuit run on one thread. With the extracted core the last CI run kept every run under it (offset sample 169 s), but the run before gave an offset sample 220 s, so the aim stays open.
