@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import model  # noqa: E402
-from measure import MeasureError  # noqa: E402
+from measure import MeasureError, read_figures  # noqa: E402
 from spectrum import analyse  # noqa: E402
 
 CONFIG = "signoff/banhold.toml"
@@ -48,16 +48,11 @@ def model_point(image, params, folder, corner, bin_index, amplitude):
 def transistor_points(corner, out):
     """The transistors' points that the tone_points bench prints, one row each."""
     folder = signoff_sim("tone_points", corner, out)
-    figures = {}
-    for line in (folder / "command.log").read_text().splitlines():
-        name, sep, value = line.partition(" = ")
-        if sep:
-            figures[name.strip()] = float(value)
+    keys = [model.point_name(*point) for point in model.POINTS]
+    names = [f"{kind}_{key}_dbc" for key in keys for kind in ("thd", "sfdr")]
+    figures = read_figures((folder / "command.log").read_text(), names, folder / "command.log")
     rows = []
-    for bin_index, amplitude in model.POINTS:
-        key = model.point_name(bin_index, amplitude)
-        if f"thd_{key}_dbc" not in figures:
-            raise MeasureError(f"{folder}: no thd_{key}_dbc")
+    for (bin_index, amplitude), key in zip(model.POINTS, keys):
         rows.append({"source": "transistors", "corner": corner, "bin": bin_index,
                      "frequency_mhz": f"{bin_index * SAMPLE_RATE / SAMPLES / 1e6:.4f}",
                      "amplitude_vpp": f"{2 * amplitude:.3f}",

@@ -83,7 +83,7 @@ What sets HD3, from the transistors' samples and the fitted paths:
 
 Figures from the model bench in `.ci/run` on a fresh clone of this tree (2026-12-23). `signoff sim signoff/banhold.toml model --corner C` gives the same.
 
-- **Static terms alone.** The first model had only the cubic and fifth-order terms. It gave -82.6, -85.4 and -82.1 dBc at typical, slow_hot and fast_cold against the transistors' -81.6, -82.3 and -81.2, so slow_hot missed the row at 3.08 dB. Its in-phase HD3 agreed with the transistors' to 20 %, but it had only 40 to 70 % of their quadrature. The d3 term, fitted from the admittance runs, brings every corner within 0.8 dB.
+- **Static terms alone.** The first model had only the cubic and fifth-order terms. In the model bench (`signoff sim ... model` at each corner, extracted core) it gave -82.6, -85.4 and -82.1 dBc at typical, slow_hot and fast_cold against the transistors' -81.6, -82.3 and -81.2, so slow_hot missed the row at 3.08 dB. Its in-phase HD3 agreed with the transistors' to 20 %, but it had only 40 to 70 % of their quadrature. The d3 term, fitted from the admittance runs, brings every corner within 0.8 dB.
 - **X forced by sources.** The paths were first read with X held by voltage sources and th_core in hold. At slow_cold its operating point failed gmin and source stepping and fell back to a transient one. The paths are now read in the running loop, where X also moves as it does in the channel.
 - **Lead from the currents.** The lead network was first fitted to the G_mff current over vout. In the loop that ratio also carries X's own motion through the pairs, and at slow_hot the fit came out as a lag. It is now fitted to the G_mff gate voltage over vout (zero 140 to 231 MHz, pole 315 to 532 MHz).
 - **Tight tolerances at slow_cold.** With reltol of 1e-5 the channel's operating point needed the transient fallback at slow_cold, and with 1e-4 it still did once the planted DAC fault was applied, so that fault's row gave no value there. The deck now keeps ngspice's default tolerances, where it converges in both cases. Every fitted term at typical and slow_cold agreed with the 1e-4 fit to 0.05 % (a5 to 3 %).
@@ -100,7 +100,7 @@ Figures from the model bench in `.ci/run` on a fresh clone of this tree (2026-12
 | comparator stuck high and stuck low | 2 |
 | reset while settling, in each search, at two strobes, on a decision edge, while the mean is applied, after cal_done, each followed by a full calibration | 7 |
 
-- **Step taken as 1 mV.** The first bench placed its offsets in millivolts for a 1 mV step. With the fitted step of 1.43 mV the range reaches 45 mV, so the cases meant to lie beyond it (40 and 45 mV) were inside, and four saturation checks failed. The offsets are now in steps of the scanned model.
+- **Step taken as 1 mV.** The first bench placed its offsets in millivolts for a 1 mV step. With the fitted step of 1.43 mV the range reaches 45 mV, so the cases meant to lie beyond it (40 and 45 mV) were inside, and four saturation checks failed (`signoff sim signoff/banhold.toml logic`). The offsets are now in steps of the scanned model.
 - **Ties.** An offset that puts a search level exactly on a code level makes the decision depend on how far vout has settled, which differs between the scan's one-cycle steps and the search's three-cycle gaps. The offsets stay at least 0.05 step from such a tie.
 - **Reset of cmp_en.** With cmp_en reset only synchronously, the reset test counts 3 unknown bits, so the falling-edge register keeps its asynchronous reset.
 
@@ -110,9 +110,9 @@ Figures from the model bench in `.ci/run` on a fresh clone of this tree (2026-12
 
 - **No corner on report_worst_slack.** This OpenSTA refuses `report_worst_slack -corner` (STA-0562). The script uses `sta::worst_slack -max|-min -corner`, one line for each check and corner.
 - **Flow writes where make runs.** The flow's final report writes a file in its working folder, and the installed flow is writable here. make runs in the run folder with `-f $FLOW_HOME/Makefile`, and WORK_HOME points there too. The folder is emptied first, so a stale report can never be read.
-- **Tracks.** The platform's tracks miss the cells' 0.48 by 0.42 um grid. With our own tracks and a layer adjustment of 0.3, routing took 24 s instead of 66 s, both clean.
+- **Tracks.** The platform's tracks miss the cells' 0.48 by 0.42 um grid. In two runs of the flow bench with `signoff sim`, routing took 24 s with our own tracks and a layer adjustment of 0.3, and 66 s with the platform's, both clean.
 - **Decap cells** are kept out of the fill, because the fill goes in after routing and the router never saw their Metal1.
-- **cmp_en** gates the comparator's strobe window, which opens 1.9 ns after clk falls at fast_cold. It gets 1.5 ns from the falling edge at the port, and is the worst setup path.
+- **cmp_en** gates the comparator's strobe window, which opens 1.9 ns after clk falls at fast_cold. It gets 1.5 ns from the falling edge at the port, and is the worst setup path (0.63 ns of slack at the slow corner in the fresh-clone CI run).
 
 ## Review cases and crossings
 
