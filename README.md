@@ -125,3 +125,5 @@ Wall times of each testbench in the last `.ci/run` on a fresh clone with an empt
 | flow (OpenROAD, no corners) | 64 s | |
 
 In this run every whole-circuit run stayed under 3 minutes (the model bench's own tone took 153 to 163 s). The fresh-clone run before it, of nearly the same tree, gave an offset sample 220 s and the model bench 241 s, so these times move by a quarter with the load and the aim holds with little margin. `signoff run signoff/banhold.toml` took 958 s, with its faults, and `signoff run signoff/th_core.toml` 16 s. The whole of `.ci/run` took 1000 s (16 min 40 s), builds and tests included.
+
+A later fresh-clone run of the final tree took 1037 s in all, and its longest whole-circuit runs were the model bench's tone at fast_cold (180 s) and an offset sample at fast_cold (173 s), so the aim holds with no margin left.
