@@ -10,10 +10,11 @@ Vdd vdd 0 {vdd}
 Ibias vdd ibias 50u
 Vclk clk_src 0 dc 0
 Rclk clk_src clk 50
-Xbias ibias ibamp ibx ibcg idac vcm vscm vdd 0 th_bias
+Xbias ibias ibamp ibx ibt ibcg idac vcm vscm vdd 0 th_bias
 
 * X LOADS
-* The nine transconductors and the DAC load X as in the channel. The G_min gates
+* The eight transconductors and the DAC load X as in the channel, with the wire
+* estimates of th_open. The G_min gates
 * sit at the tap level of a quiet input; the others take the core's own taps.
 Vinp inp_src 0 dc {vdd/2}
 Vinn inn_src 0 dc {vdd/2}
@@ -30,12 +31,19 @@ Xmfb1 mfbp mfbn xn xp ibias 0 th_gm
 Xmfb2 mfbp mfbn xn xp ibias 0 th_gm
 Xmfb3 mfbp mfbn xn xp ibias 0 th_gm
 Xmff1 mffp mffn xn xp ibias 0 th_gm
-Xmff2 mffp mffn xn xp ibias 0 th_gm
 Xdac xp xn idac hi lo lo lo lo lo vdd 0 th_dac
+Cwxp xp 0 60f
+Cwxn xn 0 60f
+Cwmfbp mfbp 0 50f
+Cwmfbn mfbn 0 50f
+Cwmffp mffp 0 40f
+Cwmffn mffn 0 40f
+Cwminp minp 0 70f
+Cwminn minn 0 70f
 
 * CORE
 * Every loop-break pair is closed but the hold capacitors' one.
-Xcore xp xn voutp voutn voutp voutn chp chn acm acm lcm lcm sp sn sp sn mfbp mfbn mffp mffn clk vscm vcm ibamp ibx ibcg
+Xcore xp xn voutp voutn voutp voutn chp chn acm acm lcm lcm sp sn sp sn mfbp mfbn mffp mffn clk vscm vcm ibamp ibx ibt ibcg
 + vdd 0 th_core
 Clp voutp 0 0.5p
 Cln voutn 0 0.5p

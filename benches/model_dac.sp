@@ -4,7 +4,7 @@ Banhold model characterisation, trim DAC current at every code from its own bias
 
 Vdd vdd 0 {vdd}
 Ibias vdd ibias 50u
-Xbias ibias ibamp ibx ibcg idac vcm vscm vdd 0 th_bias
+Xbias ibias ibamp ibx ibt ibcg idac vcm vscm vdd 0 th_bias
 
 * X held as in track
 Vxp xp 0 {vdd-0.25}

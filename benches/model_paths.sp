@@ -22,7 +22,7 @@ Rinp inp_src vinp 50
 Rinn inn_src vinn 50
 
 * CHANNEL
-Xbias ibias ibamp ibx ibcg idac vcm vscm vdd 0 th_bias
+Xbias ibias ibamp ibx ibt ibcg idac vcm vscm vdd 0 th_bias
 Xshift vinp vinn minp minn lo vdd 0 th_shift
 Xmin1 minp minn a1n a1p ibias 0 th_gm
 Xmin2 minp minn a1n a1p ibias 0 th_gm
@@ -32,13 +32,18 @@ Xmfb1 mfbp mfbn a2n a2p ibias 0 th_gm
 Xmfb2 mfbp mfbn a2n a2p ibias 0 th_gm
 Xmfb3 mfbp mfbn a2n a2p ibias 0 th_gm
 Xmff1 mffp mffn a3n a3p ibias 0 th_gm
-Xmff2 mffp mffn a3n a3p ibias 0 th_gm
-Xcore xp xn voutp voutn voutp voutn voutp voutn acm acm lcm lcm sp sn sp sn mfbp mfbn mffp mffn clk vscm vcm ibamp ibx ibcg
+Xcore xp xn voutp voutn voutp voutn voutp voutn acm acm lcm lcm sp sn sp sn mfbp mfbn mffp mffn clk vscm vcm ibamp ibx ibt ibcg
 + vdd 0 th_core
 Xdac xp xn idac hi lo lo lo lo lo vdd 0 th_dac
 Xcmp voutp voutn lo lo lo cmp_q vdd 0 th_cmp
 Cwxp xp 0 60f
 Cwxn xn 0 60f
+Cwmfbp mfbp 0 50f
+Cwmfbn mfbn 0 50f
+Cwmffp mffp 0 40f
+Cwmffn mffn 0 40f
+Cwminp minp 0 70f
+Cwminn minn 0 70f
 Clp voutp 0 0.5p
 Cln voutn 0 0.5p
 

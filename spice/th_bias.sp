@@ -1,4 +1,4 @@
-.subckt th_bias ibias ibamp ibx ibcg idac vcm vscm vdd vss
+.subckt th_bias ibias ibamp ibx ibt ibcg idac vcm vscm vdd vss
 
 * INPUT DIODE
 * ibias is also the gate line of every transconductor tail, at the same density.
@@ -6,7 +6,8 @@ XM1 ibias ibias vss vss sg13_lv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u
 
 * NMOS OUTPUTS
 XM2 ibx ibias vss vss sg13_lv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; 50 uA for the X sources
-XM3 ibcg nlow vss vss sg13_lv_nmos w=64u l=1u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u ; 50 uA for the cascode gate, at 0.8 uA/sq because that gate sits near 0.2 V
+XM2t ibt ibias vss vss sg13_lv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; 50 uA for the S-pair tails
+XM3 ibcg nlow vss vss sg13_lv_nmos w=128u l=1u ng=16 as=27.52p ad=24.32p ps=159.28u pd=134.08u ; 50 uA for the cascode gate, at 0.4 uA/sq because that gate sits near 0.15 V
 XM4 bp ibias vss vss sg13_lv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; 50 uA for the PMOS line
 
 * PMOS OUTPUTS
@@ -14,7 +15,7 @@ XM5 bp bp vdd vdd sg13_lv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.
 XM6 ibamp bp vdd vdd sg13_lv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; 50 uA to the op-amp
 XM8 vscm bp vdd vdd sg13_lv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; 50 uA into XR3
 XM17 nlow bp vdd vdd sg13_lv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; 50 uA into the low-density diode
-XM18 nlow nlow vss vss sg13_lv_nmos w=64u l=1u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u ; diode at the density of XM3
+XM18 nlow nlow vss vss sg13_lv_nmos w=128u l=1u ng=16 as=27.52p ad=24.32p ps=159.28u pd=134.08u ; diode at the density of XM3
 XM9 ota_tail bp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; 20 uA
 
 * COMMON-MODE REFERENCES
@@ -39,7 +40,7 @@ XC3 ob vss cap_cmim w=12u l=12u ; 0.22 pF, dominant pole of the reference loop
 XM14 dd ob fb vss sg13_lv_nmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; follower that forces VDD/4 on XR6, wide so that ob stays under the OTA pair's source
 XR6 fb vss vss rppd w=1u l=57u b=0 ; 14.9 kohm, 20 uA at 0.3 V
 XM15 dd dd vdd vdd sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; 20 uA diode
-XM16 idac dd vdd vdd sg13_lv_pmos w=1.8u l=1u as=0.61p ad=0.61p ps=4.28u pd=4.28u ; 4.7 uA to the DAC, the rppd part
-XM19 idac bp vdd vdd sg13_lv_pmos w=6.5u l=1u as=2.21p ad=2.21p ps=13.68u pd=13.68u ; 9.2 uA to the DAC, the bias part, 1.4 mV steps at typical
+XM16 idac dd vdd vdd sg13_lv_pmos w=2.6u l=1u as=0.88p ad=0.88p ps=5.88u pd=5.88u ; 6.8 uA to the DAC, the rppd part
+XM19 idac bp vdd vdd sg13_lv_pmos w=9.5u l=1u as=3.23p ad=3.23p ps=19.68u pd=19.68u ; 13.4 uA to the DAC, the bias part, 1.4 mV steps at G_meff of 1.15 mS
 
 .ends th_bias

@@ -1,51 +1,76 @@
-.subckt th_steer xp xn vgp vgn clk vscm sp sn ssp ssn ibx ibcg vdd vss
+.subckt th_steer xp xn vgp vgn clk vscm sp sn ssp ssn ibx ibt ibcg vdd vss
 
 * X SOURCE REFERENCE
-* A plain diode. A cascode copy under it would need VSG of XM1 above the X drop plus
-* its own VDSAT, which fails at ff, 1.08 V and 105 C. The diode's VDS is 0.1 to 0.2 V
-* above that of the sources, a small error in the X current that the S loop absorbs.
-XM1 ibx ibx vdd vdd sg13_lv_pmos w=28u l=0.75u ng=2 as=9.52p ad=5.32p ps=57.36u pd=28.76u ; 1/32.5 of a source at X
+* A plain diode with the units' degeneration. A cascode copy under it would need VSG
+* of XM1 above the X drop plus its own VDSAT, which fails at ff, 1.08 V and 105 C. The
+* diode's VDS is 0.2 to 0.3 V above that of the sources, a small error in the X
+* current that the S loop absorbs.
+XM1 ibx ibx s1 vdd sg13_lv_pmos w=28u l=0.75u ng=2 as=9.52p ad=5.32p ps=57.36u pd=28.76u ; 1/30 of a source at X
+XRs1 vdd s1 vss rppd w=1.33u l=8u b=0 ; the unit resistor at a third of its width, 83 mV at 50 uA
 
 * CASCODE GATE
-* X sits 0.25 V below VDD at every corner: the drop across XR1 at 50 uA, plus the
-* VSG of a cascode copy, puts the cascode gate there. The drop splits the headroom
-* between the sources at X (ss, 105 C) and the G_mff pairs (ff, 1.08 V, 105 C).
-XR1 vdd r vss rppd w=2u l=37.5u b=0 ; 4.9 kohm, 0.25 V at 50 uA
-XM3 ibcg ibcg r vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; 1/10 of a cascode
+* X sits 0.31 to 0.42 V below VDD: the drop across XR1 at 50 uA, plus the VSG of a
+* cascode copy, puts the cascode gate there. The drop splits the headroom between
+* the sources at X with their degeneration (ss, 105 C) and the cascode-gate sink of
+* th_bias, which needs 0.15 V at ss, 105 C.
+XR1 vdd r vss rppd w=2u l=51u b=0 ; 7.6 kohm, 0.38 V at 50 uA
+XM3 ibcg ibcg r vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; 1/10 of a cascode
 
 * SOURCES AT X
 * Each source is ten separate units. The kit draws one length error for each instance,
 * whatever its finger count, and as one device that error set most of their mismatch.
-XM4A xp ibx vdd vdd sg13_lv_pmos w=90u l=0.75u ng=6 as=21.6p ad=17.1p ps=122.9u pd=92.28u ; a tenth of 1.625 mA, 1.4 uA/sq for 0.2 V headroom, 675 um2 in all
-XM4B xp ibx vdd vdd sg13_lv_pmos w=90u l=0.75u ng=6 as=21.6p ad=17.1p ps=122.9u pd=92.28u ; as XM4A
-XM4C xp ibx vdd vdd sg13_lv_pmos w=90u l=0.75u ng=6 as=21.6p ad=17.1p ps=122.9u pd=92.28u ; as XM4A
-XM4D xp ibx vdd vdd sg13_lv_pmos w=90u l=0.75u ng=6 as=21.6p ad=17.1p ps=122.9u pd=92.28u ; as XM4A
-XM4E xp ibx vdd vdd sg13_lv_pmos w=90u l=0.75u ng=6 as=21.6p ad=17.1p ps=122.9u pd=92.28u ; as XM4A
-XM4F xp ibx vdd vdd sg13_lv_pmos w=90u l=0.75u ng=6 as=21.6p ad=17.1p ps=122.9u pd=92.28u ; as XM4A
-XM4G xp ibx vdd vdd sg13_lv_pmos w=90u l=0.75u ng=6 as=21.6p ad=17.1p ps=122.9u pd=92.28u ; as XM4A
-XM4H xp ibx vdd vdd sg13_lv_pmos w=90u l=0.75u ng=6 as=21.6p ad=17.1p ps=122.9u pd=92.28u ; as XM4A
-XM4I xp ibx vdd vdd sg13_lv_pmos w=90u l=0.75u ng=6 as=21.6p ad=17.1p ps=122.9u pd=92.28u ; as XM4A
-XM4J xp ibx vdd vdd sg13_lv_pmos w=90u l=0.75u ng=6 as=21.6p ad=17.1p ps=122.9u pd=92.28u ; as XM4A
-XM5A xn ibx vdd vdd sg13_lv_pmos w=90u l=0.75u ng=6 as=21.6p ad=17.1p ps=122.9u pd=92.28u ; matched to XM4A
-XM5B xn ibx vdd vdd sg13_lv_pmos w=90u l=0.75u ng=6 as=21.6p ad=17.1p ps=122.9u pd=92.28u ; matched to XM4A
-XM5C xn ibx vdd vdd sg13_lv_pmos w=90u l=0.75u ng=6 as=21.6p ad=17.1p ps=122.9u pd=92.28u ; matched to XM4A
-XM5D xn ibx vdd vdd sg13_lv_pmos w=90u l=0.75u ng=6 as=21.6p ad=17.1p ps=122.9u pd=92.28u ; matched to XM4A
-XM5E xn ibx vdd vdd sg13_lv_pmos w=90u l=0.75u ng=6 as=21.6p ad=17.1p ps=122.9u pd=92.28u ; matched to XM4A
-XM5F xn ibx vdd vdd sg13_lv_pmos w=90u l=0.75u ng=6 as=21.6p ad=17.1p ps=122.9u pd=92.28u ; matched to XM4A
-XM5G xn ibx vdd vdd sg13_lv_pmos w=90u l=0.75u ng=6 as=21.6p ad=17.1p ps=122.9u pd=92.28u ; matched to XM4A
-XM5H xn ibx vdd vdd sg13_lv_pmos w=90u l=0.75u ng=6 as=21.6p ad=17.1p ps=122.9u pd=92.28u ; matched to XM4A
-XM5I xn ibx vdd vdd sg13_lv_pmos w=90u l=0.75u ng=6 as=21.6p ad=17.1p ps=122.9u pd=92.28u ; matched to XM4A
-XM5J xn ibx vdd vdd sg13_lv_pmos w=90u l=0.75u ng=6 as=21.6p ad=17.1p ps=122.9u pd=92.28u ; matched to XM4A
+* The sources' noise current reaches the output as signal, so each unit is degenerated
+* by an rppd. At gm R near 0.8 that halves their noise power for 80 mV of headroom.
+XM4A xp ibx s4a vdd sg13_lv_pmos w=84u l=0.75u ng=6 as=20.16p ad=15.96p ps=114.9u pd=86.28u ; a tenth of 1.54 mA, 1.4 uA/sq, 630 um2 in all
+XR4A vdd s4a vss rppd w=4u l=8u b=0 ; 0.54 kohm, 83 mV at 154 uA
+XM4B xp ibx s4b vdd sg13_lv_pmos w=84u l=0.75u ng=6 as=20.16p ad=15.96p ps=114.9u pd=86.28u ; as XM4A
+XR4B vdd s4b vss rppd w=4u l=8u b=0 ; as XR4A
+XM4C xp ibx s4c vdd sg13_lv_pmos w=84u l=0.75u ng=6 as=20.16p ad=15.96p ps=114.9u pd=86.28u ; as XM4A
+XR4C vdd s4c vss rppd w=4u l=8u b=0 ; as XR4A
+XM4D xp ibx s4d vdd sg13_lv_pmos w=84u l=0.75u ng=6 as=20.16p ad=15.96p ps=114.9u pd=86.28u ; as XM4A
+XR4D vdd s4d vss rppd w=4u l=8u b=0 ; as XR4A
+XM4E xp ibx s4e vdd sg13_lv_pmos w=84u l=0.75u ng=6 as=20.16p ad=15.96p ps=114.9u pd=86.28u ; as XM4A
+XR4E vdd s4e vss rppd w=4u l=8u b=0 ; as XR4A
+XM4F xp ibx s4f vdd sg13_lv_pmos w=84u l=0.75u ng=6 as=20.16p ad=15.96p ps=114.9u pd=86.28u ; as XM4A
+XR4F vdd s4f vss rppd w=4u l=8u b=0 ; as XR4A
+XM4G xp ibx s4g vdd sg13_lv_pmos w=84u l=0.75u ng=6 as=20.16p ad=15.96p ps=114.9u pd=86.28u ; as XM4A
+XR4G vdd s4g vss rppd w=4u l=8u b=0 ; as XR4A
+XM4H xp ibx s4h vdd sg13_lv_pmos w=84u l=0.75u ng=6 as=20.16p ad=15.96p ps=114.9u pd=86.28u ; as XM4A
+XR4H vdd s4h vss rppd w=4u l=8u b=0 ; as XR4A
+XM4I xp ibx s4i vdd sg13_lv_pmos w=84u l=0.75u ng=6 as=20.16p ad=15.96p ps=114.9u pd=86.28u ; as XM4A
+XR4I vdd s4i vss rppd w=4u l=8u b=0 ; as XR4A
+XM4J xp ibx s4j vdd sg13_lv_pmos w=84u l=0.75u ng=6 as=20.16p ad=15.96p ps=114.9u pd=86.28u ; as XM4A
+XR4J vdd s4j vss rppd w=4u l=8u b=0 ; as XR4A
+XM5A xn ibx s5a vdd sg13_lv_pmos w=84u l=0.75u ng=6 as=20.16p ad=15.96p ps=114.9u pd=86.28u ; matched to XM4A
+XR5A vdd s5a vss rppd w=4u l=8u b=0 ; matched to XR4A
+XM5B xn ibx s5b vdd sg13_lv_pmos w=84u l=0.75u ng=6 as=20.16p ad=15.96p ps=114.9u pd=86.28u ; matched to XM4A
+XR5B vdd s5b vss rppd w=4u l=8u b=0 ; matched to XR4A
+XM5C xn ibx s5c vdd sg13_lv_pmos w=84u l=0.75u ng=6 as=20.16p ad=15.96p ps=114.9u pd=86.28u ; matched to XM4A
+XR5C vdd s5c vss rppd w=4u l=8u b=0 ; matched to XR4A
+XM5D xn ibx s5d vdd sg13_lv_pmos w=84u l=0.75u ng=6 as=20.16p ad=15.96p ps=114.9u pd=86.28u ; matched to XM4A
+XR5D vdd s5d vss rppd w=4u l=8u b=0 ; matched to XR4A
+XM5E xn ibx s5e vdd sg13_lv_pmos w=84u l=0.75u ng=6 as=20.16p ad=15.96p ps=114.9u pd=86.28u ; matched to XM4A
+XR5E vdd s5e vss rppd w=4u l=8u b=0 ; matched to XR4A
+XM5F xn ibx s5f vdd sg13_lv_pmos w=84u l=0.75u ng=6 as=20.16p ad=15.96p ps=114.9u pd=86.28u ; matched to XM4A
+XR5F vdd s5f vss rppd w=4u l=8u b=0 ; matched to XR4A
+XM5G xn ibx s5g vdd sg13_lv_pmos w=84u l=0.75u ng=6 as=20.16p ad=15.96p ps=114.9u pd=86.28u ; matched to XM4A
+XR5G vdd s5g vss rppd w=4u l=8u b=0 ; matched to XR4A
+XM5H xn ibx s5h vdd sg13_lv_pmos w=84u l=0.75u ng=6 as=20.16p ad=15.96p ps=114.9u pd=86.28u ; matched to XM4A
+XR5H vdd s5h vss rppd w=4u l=8u b=0 ; matched to XR4A
+XM5I xn ibx s5i vdd sg13_lv_pmos w=84u l=0.75u ng=6 as=20.16p ad=15.96p ps=114.9u pd=86.28u ; matched to XM4A
+XR5I vdd s5i vss rppd w=4u l=8u b=0 ; matched to XR4A
+XM5J xn ibx s5j vdd sg13_lv_pmos w=84u l=0.75u ng=6 as=20.16p ad=15.96p ps=114.9u pd=86.28u ; matched to XM4A
+XR5J vdd s5j vss rppd w=4u l=8u b=0 ; matched to XR4A
 
 * CASCODES X TO S
-XM6A sp ibcg xp vdd sg13_lv_pmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; a quarter of 0.5 mA at 0.8 uA/sq, so the cascode gate stays 0.2 V above ground at 1.08 V
-XM6B sp ibcg xp vdd sg13_lv_pmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; as XM6A, four units for four length draws
-XM6C sp ibcg xp vdd sg13_lv_pmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; as XM6A, four units for four length draws
-XM6D sp ibcg xp vdd sg13_lv_pmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; as XM6A, four units for four length draws
-XM7A sn ibcg xn vdd sg13_lv_pmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; matched to XM6A
-XM7B sn ibcg xn vdd sg13_lv_pmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; matched to XM6A
-XM7C sn ibcg xn vdd sg13_lv_pmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; matched to XM6A
-XM7D sn ibcg xn vdd sg13_lv_pmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; matched to XM6A
+XM6A sp ibcg xp vdd sg13_lv_pmos w=40u l=0.13u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; a quarter of 0.44 mA at 0.35 uA/sq, so the cascode gate stays 0.15 V above ground at 1.08 V
+XM6B sp ibcg xp vdd sg13_lv_pmos w=40u l=0.13u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; as XM6A, four units for four length draws
+XM6C sp ibcg xp vdd sg13_lv_pmos w=40u l=0.13u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; as XM6A, four units for four length draws
+XM6D sp ibcg xp vdd sg13_lv_pmos w=40u l=0.13u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; as XM6A, four units for four length draws
+XM7A sn ibcg xn vdd sg13_lv_pmos w=40u l=0.13u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; matched to XM6A
+XM7B sn ibcg xn vdd sg13_lv_pmos w=40u l=0.13u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; matched to XM6A
+XM7C sn ibcg xn vdd sg13_lv_pmos w=40u l=0.13u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; matched to XM6A
+XM7D sn ibcg xn vdd sg13_lv_pmos w=40u l=0.13u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; matched to XM6A
 
 * MAIN SINKS AT S
 XM9 sp ibs vss vss sg13_lv_nmos w=240u l=4u ng=16 as=50.1p ad=45.6p ps=276.7u pd=246.1u ; 0.3 mA, 960 um2 for offset, its gate is the integrator's capacitor
@@ -56,8 +81,9 @@ XM10 sn ibs vss vss sg13_lv_nmos w=240u l=4u ng=16 as=50.1p ad=45.6p ps=276.7u p
 * drives the CMFB sinks, so a high S draws more current. The S nodes (sp, sn)
 * and the sensing gates (ssp, ssn) are joined outside, where the loop can be
 * opened.
-XM11 ta ibx vdd vdd sg13_lv_pmos w=28u l=0.75u ng=2 as=9.52p ad=5.32p ps=57.36u pd=28.76u ; 53 uA tail
-XM12 tb ibx vdd vdd sg13_lv_pmos w=28u l=0.75u ng=2 as=9.52p ad=5.32p ps=57.36u pd=28.76u ; matched to XM11
+XM11 ta ibt vdd vdd sg13_lv_pmos w=28u l=0.75u ng=2 as=9.52p ad=5.32p ps=57.36u pd=28.76u ; 53 uA tail
+XM12 tb ibt vdd vdd sg13_lv_pmos w=28u l=0.75u ng=2 as=9.52p ad=5.32p ps=57.36u pd=28.76u ; matched to XM11
+XM1t ibt ibt vdd vdd sg13_lv_pmos w=28u l=0.75u ng=2 as=9.52p ad=5.32p ps=57.36u pd=28.76u ; tail diode of the S pairs on a line of its own, undegenerated, because their tails have no 80 mV to spare
 XM13 da ssp ta vdd sg13_lv_pmos w=20u l=0.25u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; weak inversion for gain at a 0.3 V gate
 XM14 scmo vscm ta vdd sg13_lv_pmos w=20u l=0.25u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; matched to XM13
 XM15 da ssn tb vdd sg13_lv_pmos w=20u l=0.25u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; matched to XM13

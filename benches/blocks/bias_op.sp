@@ -8,7 +8,7 @@ XMdac idac idac 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMx ibx ibx vdd vdd sg13_lv_pmos w=28u l=0.75u ng=2 as=9.52p ad=5.32p ps=57.36u pd=28.76u
 XMcg ibcg ibcg rcg vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XRcg vdd rcg 0 rppd w=2u l=37.5u b=0
-Xb ibias ibamp ibx ibcg idac vcm vscm vdd 0 th_bias
+Xb ibias ibamp ibx ibt ibcg idac vcm vscm vdd 0 th_bias
 .control
 op
 echo "vcm = $&v(vcm)"

@@ -25,7 +25,7 @@ Vdac vdd vdd_dac 0
 Vcmp vdd vdd_cmp 0
 
 * CHANNEL
-Xbias ibias ibamp ibx ibcg idac vcm vscm vdd_bias 0 th_bias
+Xbias ibias ibamp ibx ibt ibcg idac vcm vscm vdd_bias 0 th_bias
 Xshift vinp vinn minp minn lo vdd_shift 0 th_shift
 Xmin1 minp minn xn xp ibias 0 th_gm
 Xmin2 minp minn xn xp ibias 0 th_gm
@@ -35,13 +35,18 @@ Xmfb1 mfbp mfbn xn xp ibias 0 th_gm
 Xmfb2 mfbp mfbn xn xp ibias 0 th_gm
 Xmfb3 mfbp mfbn xn xp ibias 0 th_gm
 Xmff1 mffp mffn xn xp ibias 0 th_gm
-Xmff2 mffp mffn xn xp ibias 0 th_gm
-Xcore xp xn voutp voutn voutp voutn voutp voutn acm acm lcm lcm sp sn sp sn mfbp mfbn mffp mffn clk vscm vcm ibamp ibx ibcg
+Xcore xp xn voutp voutn voutp voutn voutp voutn acm acm lcm lcm sp sn sp sn mfbp mfbn mffp mffn clk vscm vcm ibamp ibx ibt ibcg
 + vdd_core 0 th_core
 Xdac xp xn idac hi lo lo lo lo lo vdd_dac 0 th_dac
 Xcmp voutp voutn lo lo lo cmp_q vdd_cmp 0 th_cmp
 Cwxp xp 0 60f
 Cwxn xn 0 60f
+Cwmfbp mfbp 0 50f
+Cwmfbn mfbn 0 50f
+Cwmffp mffp 0 40f
+Cwmffn mffn 0 40f
+Cwminp minp 0 70f
+Cwminn minn 0 70f
 Clp voutp 0 0.5p
 Cln voutn 0 0.5p
 
