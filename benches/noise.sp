@@ -21,9 +21,17 @@ Xdut vinp vinn voutp voutn clk ibias lo lo lo cmp_q hi lo lo lo lo lo vdd 0 th_t
 Clp voutp 0 0.5p
 Cln voutn 0 0.5p
 
+* KLU breaks .noise, so this deck keeps the default solver.
 .control
 noise v(voutp, voutn) vinp dec 20 10k 10g 1
 setplot noise2
 print all > noise_totals.txt
+
+* The per-device entries of noise2 are wrong for the kit's OSDI devices, so the
+* budget integrates the densities of noise1, where they add up to onoise_spectrum.
+setplot noise1
+set filetype=ascii
+write noise_density.raw
+listing e > noise_listing.txt
 .endc
 .end

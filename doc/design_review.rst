@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit was designed, by reviewers who worked
 concrete cases through it by hand. Each finding below was fixed in the plan or
 kept with its reason, and each names the bench or run that now covers it. A
-second reading of the plan (row S1) came after the first circuits existed.
+second reading of the plan (row S1) came after the first circuits existed. Rows
+D1 and D7 come from the Review of the drawn core, the model and the logic.
 
 .. list-table::
    :header-rows: 1
@@ -97,7 +98,8 @@ second reading of the plan (row S1) came after the first circuits existed.
        at X under 0.2 V of headroom.
      - minor, stretch
      - None within the power and headroom budgets. The row stays printed.
-     - ``noise.noise_uv`` with each device's share
+     - ``noise.noise_uv`` with its budget by block, and the project's row
+       ``noise_corners`` at every corner
    * - R12
      - Tails at 21 um2 give 26 mV of 3 sigma offset, which with the comparator
        saturates the search.
@@ -190,3 +192,33 @@ second reading of the plan (row S1) came after the first circuits existed.
        after its initial solution, and no resistor is near its rating in a
        converged operating point.
      - The design notes
+   * - D1
+     - The noise testbench took each device's share from the integrated
+       entries of ngspice's noise2 plot, which are wrong for the kit's OSDI
+       devices. On the channel at typical their squares added to about 14 mV
+       against an onoise_total of 0.87 mV, and the budget put 55 % of the
+       estimate in the op-amp output stage.
+     - minor, stretch
+     - The testbench also writes the noise1 densities and the expanded listing
+       of the same run. Each device's density is integrated in power, the
+       entries must add up to onoise_spectrum within 1 % at every frequency and
+       in the integral, and the integral must agree with onoise_total within
+       1 %. Devices are grouped by block, the extracted core's resistors by the
+       nets at the ends of their chains of segments, and C_H is read from the
+       netlist. The sources at X carry 40 % of the power and the output stage
+       1.9 % (extracted, typical).
+     - ``tests/test_noise.py`` (two resistors and an rppd charging a cmim in
+       ngspice, entries that do not add up, missing and garbled files), the
+       project's row ``noise_corners`` and the design notes
+   * - D7
+     - The finger folding would count a device whose drain and source share a
+       net twice, its junction area added to both. The mean network of
+       th_shift (avgp, avgn, mid) floats in normal operation.
+     - minor
+     - The folding stops with an error on such a device, drawn or in the
+       schematic. No device of the core has one. The floating network was
+       kept: offset runs at slow_cold and fast_cold with its nodes started at
+       0 V, at their operating point and at VDD gave the same offset after
+       trim to 0.1 uV and the same tone at the G_min gates, and its switches
+       stay off.
+     - ``tests/test_merge_fingers.py`` and the design notes

@@ -85,6 +85,9 @@ def schematic_devices(cells, top):
             if model in MOS:
                 if len(nets) != 4:
                     raise MergeError(f"{cell}: {name} has {len(nets)} terminals")
+                if nets[0] == nets[2]:
+                    raise MergeError(f"{cell}: {name} has drain and source on one net ({nets[0]}), whose junction "
+                                     f"area the folding would count twice")
                 for key in ("w", "l"):
                     if key not in params:
                         raise MergeError(f"{cell}: {name} has no {key}")
@@ -146,6 +149,9 @@ def merge(extracted, cells, top):
                         raise MergeError(f"extracted {words[0]} has no {name}")
                 if "m" in params or "ng" in params or "nf" in params:
                     raise MergeError(f"extracted {words[0]} is already a multiple device")
+                if nodes[0] == nodes[2]:
+                    raise MergeError(f"extracted {words[0]} has drain and source on one net ({nodes[0]}), whose "
+                                     f"junction area the folding would count twice")
                 finger = {"nets": nodes[:4], "w": value(params["w"]), "l": value(params["l"]),
                           "area": {nodes[0]: value(params["ad"]), nodes[2]: 0.0},
                           "perimeter": {nodes[0]: value(params["pd"]), nodes[2]: 0.0}}

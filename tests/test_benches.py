@@ -13,7 +13,6 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
-import noise  # noqa: E402
 import offset  # noqa: E402
 import settling  # noqa: E402
 import startup  # noqa: E402
@@ -187,39 +186,6 @@ class Offset(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             shutil.copy(CASES / "settle_garbled.txt", Path(folder) / "calibration.txt")
             code, figures, err = call(offset.main, folder)
-        self.assertEqual(code, 1)
-        self.assertEqual(figures, {})
-
-
-class Noise(unittest.TestCase):
-    def test_known_totals(self):
-        with tempfile.TemporaryDirectory() as folder:
-            shutil.copy(CASES / "noise_totals.txt", Path(folder) / "noise_totals.txt")
-            code, figures, _ = call(noise.main, folder, ["--hold-cap", "0.8e-12"], {"SIGNOFF_TEMP": "27"})
-        self.assertEqual(code, 0)
-        ktc = math.sqrt(2 * 1.380649e-23 * 300.15 / 0.8e-12)
-        self.assertAlmostEqual(figures["ktc_uv"], 1e6 * ktc, delta=0.1)
-        self.assertAlmostEqual(figures["track_noise_uv"], 300.0, delta=0.01)
-        self.assertAlmostEqual(figures["noise_uv"], 1e6 * math.hypot(300e-6, ktc), delta=0.1)
-
-    def test_shares_are_by_device_in_either_order(self):
-        totals = {"onoise_total": 5e-4, "onoise_total_r1": 3e-4, "onoise_total_r1_thermal": 3e-4,
-                  "onoise_total_n.x1.nr1": 4e-4, "onoise_total_n.x1.nr1_body thermal noise": 4e-4}
-        shares = noise.device_shares(totals)
-        self.assertEqual(sorted(shares), ["n.x1.nr1", "r1"])
-        self.assertAlmostEqual(shares["n.x1.nr1"] / shares["r1"], 16 / 9)
-
-    def test_temperature_must_be_given(self):
-        with tempfile.TemporaryDirectory() as folder:
-            shutil.copy(CASES / "noise_totals.txt", Path(folder) / "noise_totals.txt")
-            code, figures, err = call(noise.main, folder)
-        self.assertEqual(code, 1)
-        self.assertIn("SIGNOFF_TEMP", err)
-
-    def test_garbled_totals_fail(self):
-        with tempfile.TemporaryDirectory() as folder:
-            shutil.copy(CASES / "noise_garbled.txt", Path(folder) / "noise_totals.txt")
-            code, figures, err = call(noise.main, folder, [], {"SIGNOFF_TEMP": "27"})
         self.assertEqual(code, 1)
         self.assertEqual(figures, {})
 

@@ -69,6 +69,16 @@ class MergeFingers(unittest.TestCase):
         with self.assertRaisesRegex(MergeError, "no schematic width"):
             merge(text, cells(), "cell")
 
+    def test_drawn_finger_with_drain_and_source_on_one_net_fails(self):
+        text = (CASES / "fingers_shorted_extracted.spice").read_text()
+        with self.assertRaisesRegex(MergeError, r"X16 has drain and source on one net \(tail\)"):
+            merge(text, cells(), "cell")
+
+    def test_schematic_device_with_drain_and_source_on_one_net_fails(self):
+        shorted = subcircuits([(CASES / "fingers_shorted_schematic.sp").read_text()])
+        with self.assertRaisesRegex(MergeError, r"xcap has drain and source on one net \(tail\)"):
+            merge(EXTRACTED, shorted, "cell")
+
     def test_garbled_size_fails(self):
         text = EXTRACTED.replace("w=2u", "w=twou", 1)
         with self.assertRaisesRegex(MergeError, "not a number"):

@@ -116,7 +116,7 @@ Figures from the model bench in `.ci/run` on a fresh clone of this tree (2026-12
 
 ## Review cases and crossings
 
-These are the fixes for the cases C1 to C6 of the review table and for the misses found at the crossings of the ranges (`doc/crossings.md`). Figures are schematic runs with `signoff sim` unless they say extracted.
+These are the fixes for the cases C1 to C6 and D7 of the review table and for the misses found at the crossings of the ranges (`doc/crossings.md`). D1 is under the noise section below. Figures are schematic runs with `signoff sim` unless they say extracted.
 
 - **Trim range too narrow for the offset spread (C1).** With a 1 mV step, the two searches of a 30-seed run saw 8.4 mV sigma at slow_cold (7.75 mV of channel offset, 3.2 mV of comparator offset). The step there was only 0.88 mV, so the range covered 3.3 sigma against the 4.5 that we require. Runs with mismatch in one block at a time put half the channel's variance in the sources and sinks of th_steer and half in the nine th_gm units, with nothing from th_bias, th_dac or the MOS of th_shift. A perfect th_gm would still have left slow_cold short. The step itself was the larger problem. The DAC current was VDD/4 across an rppd, and G_meff follows the same resistor, so the step followed VDD from 0.88 mV (slow_cold) to 1.19 mV (fast_cold), while the offset in mV hardly moved. Two thirds of the DAC current now come from the 50 uA bias line, which cancels most of the supply term. The step is 1.24 to 1.49 mV over the corners, and the project's row `trim_range` read 0.65 to 0.82 of its limit on the schematic core (`signoff sim signoff/banhold.toml trim_range --samples 30`, slow_cold worst). Two other seed sets at slow_cold read 0.85 and 0.94, and the final sign-off run on the extracted core reads 0.56 to 0.67. The cost is the residual after trim, which is one step at most, 1.47 mV at slow_hot against the 2 mV row. On the schematic core the offset bench gave 0.83 to 1.13 mV at typical (was 0.15 to 0.79 mV), 0.15 to 0.53 mV at slow_hot and 0.05 to 1.01 mV at fast_cold, and the final sign-off run gives at most 1.43 mV (slow_hot).
 - **Trim range figure (C1).** The first figure took the first search alone. Over 30 seeds the channel's and the comparator's draws happened to correlate (+0.23), so the first search read 17 % narrower than the swapped one at typical, and over 90 other seeds the sign reversed. The bench now takes the root mean square of the two searches. The swap reverses the comparator's offset, so the cross term cancels in every sample, and the sigma of the figure is the sigma of one search. It also counts codes from the centre of the range, because code 63 is only 31 codes above mid-scale.
@@ -126,6 +126,8 @@ These are the fixes for the cases C1 to C6 of the review table and for the misse
 - **Clock stopped in hold (C3).** With the clock held low for 2 us after a track phase (`benches/clockstop.sp`), the first held sample after the restart is within 0.005 mV of the same sample with a running clock, and the output common mode within 1.8 to 4.5 mV of its reference, at every corner of the final sign-off run (extracted core). The first design passed this bench too, so its closed loop was stable despite the open-loop reading.
 - **Hold operating point (C4).** At ff, 1.08 V, 105 C the hold-state AC runs of the stability bench converged only through ngspice's transient fallback, because VG had no DC path in hold. Two long NMOS keepers (0.15/20 um, gate at VDD) now tie VG to S, as the dump keepers do. At about 1 Mohm each they are a hundred times the 10 kohm of C_H at 20 MHz, so they leak under 0.1 mV in a hold phase. The stability bench now fails when a log shows the fallback.
 - **Resistor voltage warnings (C6).** The r3_cmc model warns when a terminal sits more than vmax from its body node, and the kit's rppd card leaves vmax at the model's default of 9.9e9 V. Only a diverging Newton iterate of an operating point gets there. In the final sign-off run the warning appeared 3526 times, every time in the Newton iterations of an operating point (the comparator deck of the trim range bench solves one for each of its 22 transients) and never inside a transient after its initial solution. The resistors named are the degeneration resistors of the transconductors, the op-amp's Rz and sense resistors and the comparator's foot resistor. No resistor is near its rating in a converged solution, so nothing was changed.
+- **Fingers with drain and source on one net (D7).** `scripts/merge_fingers.py` collects each finger's junction area by net. For a device whose drain and source share a net, a MOS capacitor for instance, both areas land on that net, and the folded device would have got their sum as its drain area and again as its source area. No device of the core is drawn that way. The folding now stops with an error for such a device, whether it is drawn or in the schematic.
+- **Floating mean network of th_shift (D7).** With cal low, avgp, avgn and mid of both th_shift copies sit behind off PMOS switches (XM5 to XM8, gates at VDD). In the feedback copy, whose cal is tied low, they never connect. At the operating point leakage leaves them 0.12 to 0.24 V above the taps and 33 to 174 mV below VDD (1.026 V at typical, 0.972 V at slow_hot, 1.047 V at slow_cold, 1.210 V at fast_cold, from an operating point of the noise testbench with the nodes printed). After calibration the input copy's network keeps the taps' mean plus 48 mV (slow_cold) to 58 mV (fast_cold), the charge of its switches turning off. We ran the offset testbench with the nodes of both networks started at 0 V, at their operating point and at VDD (slow_cold, and the last two at fast_cold, nominal devices, extracted core). The offset after trim came out the same to 0.1 uV in every case (0.4728 mV at slow_cold, 0.5870 mV at fast_cold), the offset before trim moved by under 0.1 uV, and the tone at the G_min gates during the search stayed at 0.059 to 0.067 uV against 50 uV. No node of either network went more than 38 mV below ground or 6 mV above VDD, so no junction of the switches turns on and their VSG stays at 6 mV or less, far below threshold. The networks add 0.05 uV (input copy) and 2.8 uV (feedback copy) to the noise at typical. We left th_shift as it is.
 - **Cascode copy at X (crossings).** The reference of the sources at X was a diode through a copy of the cascode. That needs the VSG of the reference above the X drop plus the copy's own VDSAT, and at ff, 1.08 V, 105 C the copy had -56 mV of VDS - VDSAT (-34 mV at ff, 1.32 V, -40 C with wcs passives). A wider copy made it worse (-103 mV), because its lower VSG put more of the drop across the reference. The reference is now a plain diode. Its VDS is 0.1 to 0.2 V above that of the sources, so at typical the sources carry 31.0 times its current against the 32.1 of their widths. The S loop absorbs the 3.6 % (60 uA a side) in its sinks.
 - **S-loop sinks at ss, 105 C with bcs resistors (crossings).** At 0.30 V of S the CMFB sinks of the S loop had -12 mV of VDS - VDSAT. The vscm resistor went from 41 to 45 um (0.32 V), which gives them 12.8 mV and leaves the PMOS tails of the S pairs and of the op-amp 27 and 40 mV at slow_hot.
 - **G_mff pairs at ff, 1.08 V, 105 C (crossings).** With X at VDD - 0.3 V the G_mff pairs, whose gates sit at 0.875 VDD, had -20 mV of VDS - VDSAT at +-0.25 V there. The sources at X had 117 mV at that crossing and 63 mV at ss, 1.08 V, 105 C with bcs passives, so XR1 of th_steer went from 45 to 37.5 um and X now sits at VDD - 0.25 V. The pairs keep 15 mV and the sources 33 mV at those crossings (schematic), and the extracted settling error at slow_hot moved from 0.154 to 0.146 mV.
@@ -141,6 +143,46 @@ These are the fixes for the cases C1 to C6 of the review table and for the misse
 - **Planted fault covered by the compensation.** The first circuit fault, both th_shift capacitors moved across the VDD leg in the schematic and the layout, took pm_track to 45.8 degrees at typical before the tap compensation capacitors existed. With them it reaches only 56.0 degrees at fast_cold, so the faults check of the sign-off run no longer sees it. It stays in as a listed miss. The lead capacitor across the VDD leg of th_lead (62.9 degrees) and the compensation capacitors landed on VDD (66.7 degrees) were not caught either. A slipped decimal point in the degeneration resistor of th_gm (1.4 um for 14 um) takes pm_track to 33.5 to 37.3 degrees and is the caught circuit fault.
 - **Broken log lines in the command benches.** ngspice buffers its standard output and not its error stream, so with both sent to one file a gmin note could land in the middle of a printed figure. The headroom bench then lost a device's VDSAT. `run_deck` in `benches/measure.py` now reads the two streams apart for both command benches, and it also fails on a fatal line, a time step too small or the transient fallback.
 - **Whole-circuit runs over 3 minutes (open).** With the extracted core, the tone testbench takes 212 s at fast_cold and an offset sample 210 s at typical with two runs on the machine, against the 3-minute aim of R13. The schematic of the previous design took 162 s and 177 s with eight runs in parallel. The PSP instances that the review cases added (ten units for each source at X, four for each cascode) and the coupling capacitors both add to it, and we did not separate the two. The runs stay listed in `signoff/pending`.
+
+## Noise in track
+
+The noise testbench (`benches/noise.sp`) runs .noise on the whole channel in track, from the input pins to the differential output, 10 kHz to 10 GHz at 20 points a decade. It keeps ngspice's default solver, because KLU breaks .noise. ngspice has no periodic noise analysis, so the held-output figure is an estimate: the integrated track noise plus 2kT/C_H. `benches/noise.py` integrates each device's output density from the noise1 plot (power, trapezoid on the simulated points) and groups the devices by block. C_H is read from the expanded listing of the same run, as the cmim units between VG and the output that the `post` line of the noise bench names, so it follows the netlist and the corner.
+
+| Corner | Track (uV) | 2kT/C_H (uV) | Estimate (uV) | C_H (pF) |
+|---|---|---|---|---|
+| typical | 873.3 | 101.7 | 879.2 | 0.801 |
+| slow_hot | 896.2 | 108.9 | 902.8 | 0.881 |
+| slow_cold | 742.7 | 85.5 | 747.6 | 0.880 |
+| fast_cold | 849.1 | 94.5 | 854.4 | 0.721 |
+
+Budget at typical, as a share of the track noise power:
+
+| Group | Share | rms (uV) |
+|---|---|---|
+| sources at X (th_steer XM4, XM5) | 39.9 % | 551.5 |
+| input th_shift (divider legs, gate switches, mean network) | 8.7 % | 257.3 |
+| op-amp input pair | 7.6 % | 240.0 |
+| main sinks at S (th_steer XM9, XM10) | 6.9 % | 229.4 |
+| G_min units | 6.7 % | 226.6 |
+| op-amp first-stage loads, cascodes and load common-mode resistors | 5.7 % | 208.8 |
+| G_mfb units | 5.1 % | 197.7 |
+| rppd of the core (feedback divider, its mean network, lead) | 4.5 % | 185.8 |
+| G_mff units | 3.6 % | 164.7 |
+| S common-mode sinks (th_steer XM19, XM20) | 2.8 % | 144.9 |
+| op-amp output stage | 1.9 % | 121.1 |
+| op-amp nulling resistors | 1.7 % | 112.9 |
+| op-amp CMFB | 1.6 % | 110.1 |
+| gate switches of the feedback th_shift | 1.4 % | 102.1 |
+| cascodes X to S (th_steer XM6, XM7) | 1.2 % | 95.5 |
+| trim DAC | 0.4 % | 57.3 |
+| steering switches and keepers | 0.3 % | 49.3 |
+| all others (testbench sources, S loop, bias, comparator, drivers, cmim series resistance, dummies) | 0.1 % | 23 |
+
+Both tables come from `signoff sim signoff/banhold.toml noise --corner typical,slow_hot,slow_cold,fast_cold` (extracted core). The sources at X carry 39 to 41 % of the power at every corner, as R11 of the review table expected, and the op-amp output stage 1.8 to 2.0 %. On the schematic core (`--schematic`, typical) the estimate is 848.1 uV with the same order of groups.
+
+- **Shares from noise2 (D1).** The first script took each device's share from the integrated entries of the noise2 plot. For the kit's OSDI devices (PSP MOS and r3_cmc resistors) those entries are wrong. On the channel their squares added to about 14 mV against an onoise_total of 0.87 mV, a MOS's whole-device entry repeated its input-referred drain entry, and the budget put 55 % of the estimate in the op-amp output stage. In a circuit of one resistor, one rppd and one cmim the rppd's noise2 entry reads 818 uV against a total of 74 uV. onoise_total itself is right. In the noise1 plot the device entries add up to onoise_spectrum, so the script now integrates those. It fails when they differ from onoise_spectrum by more than 1 % in power at any frequency or in the integral, and when the integral differs from onoise_total by more than 1 % (0.2 % in rms at every corner here).
+- **Extracted resistors.** Magic numbers the core's rppd segments (x486 and so on), while its MOS keep the schematic's names through the finger folding. The script joins segments through nets that touch exactly two segment ends and nothing else, and places each chain by the nets at its ends (the taps and the mean network of the feedback th_shift, mffp and mffn, the op-amp's zp, zn, lcm, vs, pg, pd and rcb, and the cascode gate of th_steer). Chains between supplies are the layout's dummies. A device that no group takes is printed in a group of its own, and in both netlists that group is empty.
+- **Poly resistors make noise.** In `tests/test_noise.py` a 1 kohm resistor and an rppd of 3066 ohm (its own DC run at 105 C) in series charge a cmim unit. The rppd takes 75.3 % of the power against 75.4 % from 4kTR, and the total is within 0.1 % of sqrt(kT/C). In the channel the rppd carry 17 % of the track power at typical: the input dividers 5.9 %, the degeneration resistors of the nine transconductors 4.9 % and the core's resistors 6.3 %.
 
 ## Op-amp (th_amp)
 
