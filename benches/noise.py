@@ -22,7 +22,8 @@ CORE = DUT + r"xcore\."
 # the schematic (xamp.xmoutpn) read alike. Magic numbers the core's resistors, so those
 # are matched by the nets at the ends of their chains of segments instead.
 GROUPS = [
-    ("x_sources", "sources at X (th_steer XM4, XM5)", [CORE + r"xsteer\.xm[45][a-j]\."], []),
+    ("x_sources", "sources at X with their degeneration (th_steer XM4, XM5, XR4, XR5)",
+     [CORE + r"xsteer\.x[mr][45][a-j]\."], [CORE + r"xsteer\.s[45][a-j]$"]),
     ("input_shift", "input th_shift (divider legs, gate switches, mean network)", [DUT + r"xshift\."], []),
     ("opamp_input_pair", "op-amp input pair", [CORE + r"xamp\.xmin[pn]\."], []),
     ("main_sinks", "main sinks at S (th_steer XM9, XM10)", [CORE + r"xsteer\.xm(9|10)\."], []),
@@ -43,8 +44,8 @@ GROUPS = [
      [CORE + r"xamp\.x(mbias|mbiasp|mbiaso|mpdiode|modiode|mcbsrc|mcbdiode|rcb|mtail)\."], [CORE + r"xamp\.rcb$"]),
     ("feedback_switches", "gate switches and control of the feedback th_shift", [CORE + r"xshift\.xm\d+\."], []),
     ("cascodes", "cascodes X to S (th_steer XM6, XM7)", [CORE + r"xsteer\.xm[67][a-d]\."], []),
-    ("steering_bias", "X source reference and cascode gate (th_steer XM1, XM3, XR1)",
-     [CORE + r"xsteer\.x(m1|m3|r1)\."], [CORE + r"xsteer\.r$"]),
+    ("steering_bias", "X source reference, S-pair tail diode and cascode gate (th_steer XM1, XRs1, XM1t, XM3, XR1)",
+     [CORE + r"xsteer\.x(m1|m1t|m3|r1|rs1)\."], [CORE + r"xsteer\.(r|s1)$"]),
     ("s_loop", "S loop pairs, tails and mirrors (th_steer XM11 to XM18, XM52 to XM59)",
      [CORE + r"xsteer\.xm(1[1-8]|5[2-9])\."], []),
     ("switches", "steering switches, dump and hold keepers", [CORE + r"xsteer\.xm2[1-6]\.", CORE + r"xmk[pn]\."], []),

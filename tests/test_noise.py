@@ -238,6 +238,15 @@ class Groups(unittest.TestCase):
                 self.assertEqual(noise.group_of(extracted, {}, set()), group)
                 self.assertEqual(noise.group_of(schematic, {}, set()), group)
 
+    def test_degeneration_of_the_sources(self):
+        self.assertEqual(noise.group_of("n.xdut.xopen.xcore.xsteer.xr5j.nr1", {}, set()), "x_sources")
+        self.assertEqual(noise.group_of("n.xdut.xopen.xcore.xsteer.xrs1.nr1", {}, set()), "steering_bias")
+        self.assertEqual(noise.group_of("n.xdut.xopen.xcore.xsteer.xm1t.nsg13_lv_pmos", {}, set()), "steering_bias")
+        chains = {"n.xdut.xopen.xcore.x41.nr1": ["vdd", "xdut.xopen.xcore.xsteer_s4c"],
+                  "n.xdut.xopen.xcore.x42.nr1": ["vdd", "xdut.xopen.xcore.xsteer_s1"]}
+        self.assertEqual(noise.group_of("n.xdut.xopen.xcore.x41.nr1", chains, set()), "x_sources")
+        self.assertEqual(noise.group_of("n.xdut.xopen.xcore.x42.nr1", chains, set()), "steering_bias")
+
     def test_blocks_outside_the_core(self):
         for device, group in [("n.xdut.xopen.xshift.xr1a.nr1", "input_shift"), ("n.xdut.xopen.xmin3.xm2.nsg13_lv_nmos",
                               "gmin_units"), ("n.xdut.xopen.xmff2.xr1.nr1", "gmff_units"),
