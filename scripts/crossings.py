@@ -33,6 +33,8 @@ BENCHES = [
     {"bench": "cal_cosim", "block": "th_cal", "figures": [
         {"name": "cal_time_ns", "row": "cal_time"}, {"name": "strobe_delay_ns"},
         {"name": "cal_cosim_failures", "max": 0}]},
+    {"bench": "tone_nyquist", "block": "channel", "figures": [
+        {"name": "thd_dbc"}, {"name": "gmin_headroom_mv", "min": 0}, {"name": "gmff_headroom_mv", "min": 0}]},
     {"bench": "settling", "block": "th_core", "figures": [
         {"name": "error_mv"}, {"name": "tail_tau_ns"}, {"name": "both_off_ps", "max": 0}]},
     {"bench": "stability", "block": "channel", "figures": [

@@ -12,10 +12,10 @@ XModiode vbo vbo vdd vdd sg13_lv_pmos w=12u l=0.5u ng=4 as=3.18p ad=2.28p ps=20.
 * mode, a positive loop that takes 3 to 4 degrees from the CMFB margin.
 XCbp vbp vdd cap_cmim w=18.26u l=18.26u ; 1 pF bypass on the tail bias
 
-* cascode bias, VGS plus 0.18 V
+* cascode bias, VGS plus 0.2 to 0.24 V
 XMcbsrc vcn vbp vdd vdd sg13_lv_pmos w=6u l=0.5u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; 16 uA for the cascode bias
 XMcbdiode vcn vcn rcb vss sg13_lv_nmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u ; cascode VGS, at the density of the cascodes
-XRcb rcb vss vss rppd w=0.5u l=28.8u ; 0.18 V under the cascode diode, split between the loads at ss and the cascodes at ff, 105 C
+XRcb rcb vss vss rppd w=0.5u l=28.8u ; 0.20 to 0.24 V under the cascode diode at 13 to 18 uA, split between the loads at ss and the cascodes at ff, 105 C
 
 * INPUT STAGE
 XMtail ts vbp vdd vdd sg13_lv_pmos w=130u l=0.5u ng=44 as=25.59p ad=24.7p ps=153.2u pd=146.7u ; 0.34 mA, 0.17 V of headroom at slow_cold
@@ -24,7 +24,7 @@ XMinn d1n inn ts ts sg13_lv_pmos w=64u l=0.24u ng=16 as=13.36p ad=12.16p ps=78.6
 
 * cascoded loads
 * The load gates take the common mode of d1p and d1n, so the first stage has a low
-* common-mode impedance and a high differential one. In hold VG floats and follows the
+* common-mode impedance, and its differential load is the 30 kohm of each sense resistor. In hold VG floats and follows the
 * output common mode through C_H, and the tail current moves with it. Into current-source
 * loads that made a positive common-mode loop with a gain of 17 to 47. The loads are
 * replicas of the output NMOS, so they settle where the output stage needs its gate.
@@ -33,7 +33,7 @@ XMcascp d1p vcn c1p vss sg13_lv_nmos w=48u l=0.13u ng=16 as=10.02p ad=9.12p ps=6
 XMcascn d1n vcn c1n vss sg13_lv_nmos w=48u l=0.13u ng=16 as=10.02p ad=9.12p ps=60.68u pd=54.08u ; matched to XMcascp
 XMloadp c1p lcmi vss vss sg13_lv_nmos w=45u l=0.13u ng=9 as=9.3p ad=9.3p ps=53.72u pd=53.72u ; output NMOS fingers at 0.37 of its width
 XMloadn c1n lcmi vss vss sg13_lv_nmos w=45u l=0.13u ng=9 as=9.3p ad=9.3p ps=53.72u pd=53.72u ; matched to XMloadp
-XRcmp d1p lcmo vss rppd w=0.5u l=57.5u ; 30 kohm, a third of the differential load of the first stage
+XRcmp d1p lcmo vss rppd w=0.5u l=57.5u ; 30 kohm, sets the first stage's differential gain with the pair's gm
 XRcmn d1n lcmo vss rppd w=0.5u l=57.5u ; matched to XRcmp
 
 * OUTPUT STAGE
@@ -60,7 +60,7 @@ XMref pd vcm ct vss sg13_lv_nmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43
 XMcmtail ct vbt vss vss sg13_lv_nmos w=84u l=0.5u ng=14 as=17.76p ad=15.96p ps=101.9u pd=89.32u ; 84 uA CMFB tail at 0.5 uA/sq, VDSAT near its weak-inversion floor
 XMcmsrc vbt vbp vdd vdd sg13_lv_pmos w=6u l=0.5u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; 16 uA for the CMFB tail bias, as XMcbsrc
 XMcmbias vbt vbt vss vss sg13_lv_nmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; tail diode at the tail's density
-XMcmdiode pd pd vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u ; CMFB load diode, at the density of XMcmoutp so that pd and acmo sit alike
+XMcmdiode pd pd vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u ; CMFB load diode, the size of XMcmoutp, 23 to 46 uA against its 49 to 64 uA
 
 * The load on the sense side mirrors the diode through Rpd at DC and becomes a diode through
 * Cpd above 3 MHz. The pair is then a high-gain OTA at DC, which removes the offset that a
@@ -73,7 +73,7 @@ XCpd acmo pg cap_cmim w=24.5u l=24.5u ; sets the 3 MHz corner with XRpd
 * node it could not act once a high input common mode starved the pair, and at slow_cold
 * the hold phase then latched the outputs at the rails. acmo and acmi are one net in use,
 * and the stability testbench opens the CMFB loop between them.
-XMcmoutp c1p acmi vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u ; about 0.1 mA a side, sets the CMFB range
+XMcmoutp c1p acmi vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u ; 49 to 64 uA a side at balance, sets the CMFB range
 XMcmoutn c1n acmi vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u ; matched to XMcmoutp
 
 .ends th_amp

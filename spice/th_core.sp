@@ -15,9 +15,9 @@ XC2C vgn chn cap_cmim w=13.9u l=13.9u ; matched to XC1C
 XC2D vgn chn cap_cmim w=13.9u l=13.9u ; matched to XC1D
 
 * HOLD KEEPERS
-* In hold VG has no other DC path, so the operating point there was undefined. About
-* 1 Mohm each to S, which sits at the S common mode in hold, leaks under 0.1 mV from C_H
-* in a hold phase.
+* In hold VG has no other DC path, so the operating point there was undefined. In hold
+* the error current crosses the dump switches, so S sits 0.6 to 2.1 mV from VG at full
+* scale, and the keepers of about 1 Mohm leak some 2 nA, 24 uV of droop in a hold phase.
 XMkp vgp vdd sp vss sg13_lv_nmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; as the dump keepers, shorted in track
 XMkn vgn vdd sn vss sg13_lv_nmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; matched to XMkp
 

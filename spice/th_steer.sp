@@ -3,7 +3,7 @@
 * X SOURCE REFERENCE
 * A plain diode with the units' degeneration. A cascode copy under it would need VSG
 * of XM1 above the X drop plus its own VDSAT, which fails at ff, 1.08 V and 105 C. The
-* diode's VDS is 0.2 to 0.3 V above that of the sources, a small error in the X
+* diode's VDS is 0.18 to 0.38 V above that of the sources, a small error in the X
 * current that the S loop absorbs.
 XM1 ibx ibx s1 vdd sg13_lv_pmos w=28u l=0.75u ng=2 as=9.52p ad=5.32p ps=57.36u pd=28.76u ; 1/30 of a source at X
 XRs1 vdd s1 vss rppd w=1.33u l=8u b=0 ; the unit resistor at a third of its width, 83 mV at 50 uA
