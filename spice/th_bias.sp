@@ -7,7 +7,7 @@ XM1 ibias ibias vss vss sg13_lv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u
 * NMOS OUTPUTS
 XM2 ibx ibias vss vss sg13_lv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; 50 uA for the X sources
 XM2t ibt ibias vss vss sg13_lv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; 50 uA for the S-pair tails
-XM3 ibcg nlow vss vss sg13_lv_nmos w=128u l=1u ng=16 as=27.52p ad=24.32p ps=159.28u pd=134.08u ; 50 uA for the cascode gate, at 0.4 uA/sq because that gate sits near 0.15 V
+XM3 ibcg nlow vss vss sg13_lv_nmos w=64u l=1u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u ; 50 uA for the cascode gate, at 0.8 uA/sq because that gate sits near 0.19 V at ss, 105 C
 XM4 bp ibias vss vss sg13_lv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; 50 uA for the PMOS line
 
 * PMOS OUTPUTS
@@ -15,7 +15,7 @@ XM5 bp bp vdd vdd sg13_lv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.
 XM6 ibamp bp vdd vdd sg13_lv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; 50 uA to the op-amp
 XM8 vscm bp vdd vdd sg13_lv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; 50 uA into XR3
 XM17 nlow bp vdd vdd sg13_lv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; 50 uA into the low-density diode
-XM18 nlow nlow vss vss sg13_lv_nmos w=128u l=1u ng=16 as=27.52p ad=24.32p ps=159.28u pd=134.08u ; diode at the density of XM3
+XM18 nlow nlow vss vss sg13_lv_nmos w=64u l=1u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u ; diode at the density of XM3
 XM9 ota_tail bp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; 20 uA
 
 * COMMON-MODE REFERENCES

@@ -6,61 +6,62 @@
 * diode's VDS is 0.18 to 0.38 V above that of the sources, a small error in the X
 * current that the S loop absorbs.
 XM1 ibx ibx s1 vdd sg13_lv_pmos w=28u l=0.75u ng=2 as=9.52p ad=5.32p ps=57.36u pd=28.76u ; 1/30 of a source at X
-XRs1 vdd s1 vss rppd w=1.33u l=8u b=0 ; the unit resistor at a third of its width, 83 mV at 50 uA
+XRs1 vdd s1 vss rppd w=1.33u l=6.5u b=0 ; the unit resistor at a third of its width, 67 mV at 50 uA
 
 * CASCODE GATE
-* X sits 0.31 to 0.42 V below VDD: the drop across XR1 at 50 uA, plus the VSG of a
+* X sits 0.29 to 0.40 V below VDD: the drop across XR1 at 50 uA, plus the VSG of a
 * cascode copy, puts the cascode gate there. The drop splits the headroom between
 * the sources at X with their degeneration (ss, 105 C) and the cascode-gate sink of
 * th_bias, which needs 0.15 V at ss, 105 C.
-XR1 vdd r vss rppd w=2u l=51u b=0 ; 7.6 kohm, 0.38 V at 50 uA
+XR1 vdd r vss rppd w=2u l=48u b=0 ; 7.2 kohm, 0.36 V at 50 uA
 XM3 ibcg ibcg r vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; 1/10 of a cascode
 
 * SOURCES AT X
 * Each source is ten separate units. The kit draws one length error for each instance,
 * whatever its finger count, and as one device that error set most of their mismatch.
 * The sources' noise current reaches the output as signal, so each unit is degenerated
-* by an rppd. At gm R near 0.8 that halves their noise power for 80 mV of headroom.
+* by an rppd. At gm R near 0.6 that takes 40 % off their noise power for 67 mV of
+* headroom, which is what ss, 105 C leaves beside the pairs and the DAC at X.
 XM4A xp ibx s4a vdd sg13_lv_pmos w=84u l=0.75u ng=6 as=20.16p ad=15.96p ps=114.9u pd=86.28u ; a tenth of 1.54 mA, 1.4 uA/sq, 630 um2 in all
-XR4A vdd s4a vss rppd w=4u l=8u b=0 ; 0.54 kohm, 83 mV at 154 uA
+XR4A vdd s4a vss rppd w=4u l=6.5u b=0 ; 0.44 kohm, 67 mV at 154 uA
 XM4B xp ibx s4b vdd sg13_lv_pmos w=84u l=0.75u ng=6 as=20.16p ad=15.96p ps=114.9u pd=86.28u ; as XM4A
-XR4B vdd s4b vss rppd w=4u l=8u b=0 ; as XR4A
+XR4B vdd s4b vss rppd w=4u l=6.5u b=0 ; as XR4A
 XM4C xp ibx s4c vdd sg13_lv_pmos w=84u l=0.75u ng=6 as=20.16p ad=15.96p ps=114.9u pd=86.28u ; as XM4A
-XR4C vdd s4c vss rppd w=4u l=8u b=0 ; as XR4A
+XR4C vdd s4c vss rppd w=4u l=6.5u b=0 ; as XR4A
 XM4D xp ibx s4d vdd sg13_lv_pmos w=84u l=0.75u ng=6 as=20.16p ad=15.96p ps=114.9u pd=86.28u ; as XM4A
-XR4D vdd s4d vss rppd w=4u l=8u b=0 ; as XR4A
+XR4D vdd s4d vss rppd w=4u l=6.5u b=0 ; as XR4A
 XM4E xp ibx s4e vdd sg13_lv_pmos w=84u l=0.75u ng=6 as=20.16p ad=15.96p ps=114.9u pd=86.28u ; as XM4A
-XR4E vdd s4e vss rppd w=4u l=8u b=0 ; as XR4A
+XR4E vdd s4e vss rppd w=4u l=6.5u b=0 ; as XR4A
 XM4F xp ibx s4f vdd sg13_lv_pmos w=84u l=0.75u ng=6 as=20.16p ad=15.96p ps=114.9u pd=86.28u ; as XM4A
-XR4F vdd s4f vss rppd w=4u l=8u b=0 ; as XR4A
+XR4F vdd s4f vss rppd w=4u l=6.5u b=0 ; as XR4A
 XM4G xp ibx s4g vdd sg13_lv_pmos w=84u l=0.75u ng=6 as=20.16p ad=15.96p ps=114.9u pd=86.28u ; as XM4A
-XR4G vdd s4g vss rppd w=4u l=8u b=0 ; as XR4A
+XR4G vdd s4g vss rppd w=4u l=6.5u b=0 ; as XR4A
 XM4H xp ibx s4h vdd sg13_lv_pmos w=84u l=0.75u ng=6 as=20.16p ad=15.96p ps=114.9u pd=86.28u ; as XM4A
-XR4H vdd s4h vss rppd w=4u l=8u b=0 ; as XR4A
+XR4H vdd s4h vss rppd w=4u l=6.5u b=0 ; as XR4A
 XM4I xp ibx s4i vdd sg13_lv_pmos w=84u l=0.75u ng=6 as=20.16p ad=15.96p ps=114.9u pd=86.28u ; as XM4A
-XR4I vdd s4i vss rppd w=4u l=8u b=0 ; as XR4A
+XR4I vdd s4i vss rppd w=4u l=6.5u b=0 ; as XR4A
 XM4J xp ibx s4j vdd sg13_lv_pmos w=84u l=0.75u ng=6 as=20.16p ad=15.96p ps=114.9u pd=86.28u ; as XM4A
-XR4J vdd s4j vss rppd w=4u l=8u b=0 ; as XR4A
+XR4J vdd s4j vss rppd w=4u l=6.5u b=0 ; as XR4A
 XM5A xn ibx s5a vdd sg13_lv_pmos w=84u l=0.75u ng=6 as=20.16p ad=15.96p ps=114.9u pd=86.28u ; matched to XM4A
-XR5A vdd s5a vss rppd w=4u l=8u b=0 ; matched to XR4A
+XR5A vdd s5a vss rppd w=4u l=6.5u b=0 ; matched to XR4A
 XM5B xn ibx s5b vdd sg13_lv_pmos w=84u l=0.75u ng=6 as=20.16p ad=15.96p ps=114.9u pd=86.28u ; matched to XM4A
-XR5B vdd s5b vss rppd w=4u l=8u b=0 ; matched to XR4A
+XR5B vdd s5b vss rppd w=4u l=6.5u b=0 ; matched to XR4A
 XM5C xn ibx s5c vdd sg13_lv_pmos w=84u l=0.75u ng=6 as=20.16p ad=15.96p ps=114.9u pd=86.28u ; matched to XM4A
-XR5C vdd s5c vss rppd w=4u l=8u b=0 ; matched to XR4A
+XR5C vdd s5c vss rppd w=4u l=6.5u b=0 ; matched to XR4A
 XM5D xn ibx s5d vdd sg13_lv_pmos w=84u l=0.75u ng=6 as=20.16p ad=15.96p ps=114.9u pd=86.28u ; matched to XM4A
-XR5D vdd s5d vss rppd w=4u l=8u b=0 ; matched to XR4A
+XR5D vdd s5d vss rppd w=4u l=6.5u b=0 ; matched to XR4A
 XM5E xn ibx s5e vdd sg13_lv_pmos w=84u l=0.75u ng=6 as=20.16p ad=15.96p ps=114.9u pd=86.28u ; matched to XM4A
-XR5E vdd s5e vss rppd w=4u l=8u b=0 ; matched to XR4A
+XR5E vdd s5e vss rppd w=4u l=6.5u b=0 ; matched to XR4A
 XM5F xn ibx s5f vdd sg13_lv_pmos w=84u l=0.75u ng=6 as=20.16p ad=15.96p ps=114.9u pd=86.28u ; matched to XM4A
-XR5F vdd s5f vss rppd w=4u l=8u b=0 ; matched to XR4A
+XR5F vdd s5f vss rppd w=4u l=6.5u b=0 ; matched to XR4A
 XM5G xn ibx s5g vdd sg13_lv_pmos w=84u l=0.75u ng=6 as=20.16p ad=15.96p ps=114.9u pd=86.28u ; matched to XM4A
-XR5G vdd s5g vss rppd w=4u l=8u b=0 ; matched to XR4A
+XR5G vdd s5g vss rppd w=4u l=6.5u b=0 ; matched to XR4A
 XM5H xn ibx s5h vdd sg13_lv_pmos w=84u l=0.75u ng=6 as=20.16p ad=15.96p ps=114.9u pd=86.28u ; matched to XM4A
-XR5H vdd s5h vss rppd w=4u l=8u b=0 ; matched to XR4A
+XR5H vdd s5h vss rppd w=4u l=6.5u b=0 ; matched to XR4A
 XM5I xn ibx s5i vdd sg13_lv_pmos w=84u l=0.75u ng=6 as=20.16p ad=15.96p ps=114.9u pd=86.28u ; matched to XM4A
-XR5I vdd s5i vss rppd w=4u l=8u b=0 ; matched to XR4A
+XR5I vdd s5i vss rppd w=4u l=6.5u b=0 ; matched to XR4A
 XM5J xn ibx s5j vdd sg13_lv_pmos w=84u l=0.75u ng=6 as=20.16p ad=15.96p ps=114.9u pd=86.28u ; matched to XM4A
-XR5J vdd s5j vss rppd w=4u l=8u b=0 ; matched to XR4A
+XR5J vdd s5j vss rppd w=4u l=6.5u b=0 ; matched to XR4A
 
 * CASCODES X TO S
 XM6A sp ibcg xp vdd sg13_lv_pmos w=40u l=0.13u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; a quarter of 0.44 mA at 0.35 uA/sq, so the cascode gate stays 0.15 V above ground at 1.08 V
