@@ -57,10 +57,10 @@ V3n xn a3n 0
 
 * ONE SIDE OF C_H, FOUR UNITS AS IN THE CORE
 Vch ch 0 dc 0 ac 1
-XCh1 ch 0 cap_cmim w=11.5u l=11.5u
-XCh2 ch 0 cap_cmim w=11.5u l=11.5u
-XCh3 ch 0 cap_cmim w=11.5u l=11.5u
-XCh4 ch 0 cap_cmim w=11.5u l=11.5u
+XCh1 ch 0 cap_cmim w=13.9u l=13.9u
+XCh2 ch 0 cap_cmim w=13.9u l=13.9u
+XCh3 ch 0 cap_cmim w=13.9u l=13.9u
+XCh4 ch 0 cap_cmim w=13.9u l=13.9u
 
 .options method=gear
 

@@ -51,6 +51,15 @@ class Replicas(unittest.TestCase):
                     self.assertIn(name, found)
                     self.assertEqual(found[name], nodes)
 
+    def test_hold_capacitor_replica(self):
+        """The paths deck's one side of C_H has the core's units, so the model's C_H follows a resize."""
+        core = elements((ROOT / "spice/th_core.sp").read_text())
+        units = sorted(" ".join(words[2:]).split(";")[0].split() for name, words in core.items() if name.startswith("xc1"))
+        self.assertEqual(len(units), 4)
+        replica = elements((ROOT / DECKS[0]).read_text())
+        found = sorted(" ".join(words[2:]).split(";")[0].split() for name, words in replica.items() if name.startswith("xch"))
+        self.assertEqual(found, units)
+
     def test_a_moved_net_is_seen(self):
         text = (ROOT / DECKS[0]).read_text().replace("Xmfb2 mfbp mfbn a2n a2p", "Xmfb2 mfbp mfbn a2p a2n")
         joined = ammeters(text)
