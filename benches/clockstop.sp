@@ -27,7 +27,7 @@ Xhi hi vdd 0 sg13g2_tiehi
 Xlo lo vdd 0 sg13g2_tielo
 Xcmpload cmp_load cmp_q vdd 0 sg13g2_buf_1
 
-Xdut vinp vinn voutp voutn clk ibias lo lo lo cmp_q hi lo lo lo lo lo vdd 0 th_top
+Xdut vinp vinn voutp voutn clk ibias lo lo lo cmp_q hi lo lo lo lo lo lo vdd 0 th_top
 Clp voutp 0 0.5p
 Cln voutn 0 0.5p
 

@@ -31,7 +31,7 @@ Xmfb2 mfbp mfbn xn xp ibias 0 th_gm
 Xmfb3 mfbp mfbn xn xp ibias 0 th_gm
 Xmff1 mffp mffn xn xp ibias 0 th_gm
 Xmff2 mffp mffn xn xp ibias 0 th_gm
-Xdac xp xn idac hi lo lo lo lo lo vdd 0 th_dac
+Xdac xp xn idac hi lo lo lo lo lo lo vdd 0 th_dac
 
 * CORE
 * Every loop-break pair is closed but the hold capacitors' one.

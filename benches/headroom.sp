@@ -30,13 +30,16 @@ Banhold headroom of every saturated device, DC in track at 0 and +-0.25 V differ
 * skip gate xopen.xdac.nb3             DAC steering switch, complement of a bit
 * skip gate xopen.xdac.nb4             DAC steering switch, complement of a bit
 * skip gate xopen.xdac.nb5             DAC steering switch, complement of a bit
+* skip gate xopen.xdac.nb6             DAC steering switch, complement of a bit
 * skip device xopen.xdac.xmref         lower half of the DAC reference self-cascode, in triode by design
-* skip device xopen.xdac.xmsrc0        lower half of a DAC self-cascode
+* skip device xopen.xdac.xmsrc0a       lower half of the half unit's self-cascode
+* skip device xopen.xdac.xmsrc0b       lower half of the half unit's self-cascode
 * skip device xopen.xdac.xmsrc1        lower half of a DAC self-cascode
 * skip device xopen.xdac.xmsrc2        lower half of a DAC self-cascode
 * skip device xopen.xdac.xmsrc3        lower half of a DAC self-cascode
 * skip device xopen.xdac.xmsrc4        lower half of a DAC self-cascode
 * skip device xopen.xdac.xmsrc5        lower half of a DAC self-cascode
+* skip device xopen.xdac.xmsrc6        lower half of a DAC self-cascode
 * skip under xopen.xcmp                clocked comparator, idle with en low outside calibration
 
 * SUPPLY, BIAS, STATIC CLOCK AND INPUTS
@@ -54,7 +57,7 @@ Xhi hi vdd 0 sg13g2_tiehi
 Xlo lo vdd 0 sg13g2_tielo
 Xcmpload cmp_load cmp_q vdd 0 sg13g2_buf_1
 
-Xdut vinp vinn voutp voutn clk ibias lo lo lo cmp_q hi lo lo lo lo lo vdd 0 th_top
+Xdut vinp vinn voutp voutn clk ibias lo lo lo cmp_q hi lo lo lo lo lo lo vdd 0 th_top
 Clp voutp 0 0.5p
 Cln voutn 0 0.5p
 

@@ -14,13 +14,14 @@ module th_cal_bench;
   localparam int  CAL_CYCLES = 58;
   localparam int  DECISIONS = 12;
   localparam int  GAP_CYCLES = 3;          // least cycles from a trim change to a strobe
-  localparam int  CODES = 64;
+  localparam int  CODES = 64;              // search codes
+  localparam int  HALF_CODES = 128;        // applied codes, in half steps
 
   // CHANNEL
   logic       clk = 1'b0;
   logic       rst_n = 1'b1;
   logic       short_en, cmp_en, cmp_swap, cal_done;
-  logic [5:0] trim;
+  logic [6:0] trim;
   wire        decision;                    // comparator to th_cal, forced in the stuck cases
   real        vin = 0.0;
   real        vout;
@@ -28,9 +29,9 @@ module th_cal_bench;
   // The bench drives the model itself while it scans the codes, with th_cal held in reset.
   logic       scanning = 1'b0;
   logic       scan_swap = 1'b0;
-  logic [5:0] scan_trim = '0;
+  logic [6:0] scan_trim = '0;
   logic       model_short, model_cmp_en, model_swap, model_cmp;
-  logic [5:0] model_trim;
+  logic [6:0] model_trim;
 
   assign model_short  = scanning ? 1'b1 : short_en;
   assign model_cmp_en = scanning ? 1'b1 : cmp_en;
@@ -55,7 +56,7 @@ module th_cal_bench;
   int      calibrations = 0;
   int      strobes;
   int      edges = 0;
-  logic [5:0] trim_last, trim_before_last;
+  logic [6:0] trim_last, trim_before_last;
   realtime trim_changed = 0.0;
   realtime longest = 0.0;
 
@@ -90,13 +91,15 @@ module th_cal_bench;
         fail($sformatf("strobe %0d with short_en low", strobes));
       if (cmp_swap !== (strobes > DECISIONS / 2))
         fail($sformatf("strobe %0d with cmp_swap %b", strobes, cmp_swap));
+      if (trim[0] !== 1'b0)
+        fail($sformatf("strobe %0d with the half unit on", strobes));
     end
   end
 
   // UNKNOWN OUTPUTS
   // Icarus reports a concatenation as unknown inside $isunknown, so the outputs are packed first.
-  logic [9:0] outputs;
-  bit         watch_unknown = 1'b0;
+  logic [10:0] outputs;
+  bit          watch_unknown = 1'b0;
 
   assign outputs = {short_en, cmp_en, cmp_swap, cal_done, trim};
 
@@ -105,8 +108,8 @@ module th_cal_bench;
       fail($sformatf("unknown output %b %b %b %b %b", short_en, cmp_en, cmp_swap, cal_done, trim));
 
   // OUTPUTS AFTER CAL_DONE
-  logic [9:0] finished;
-  bit         watch_still = 1'b0;
+  logic [10:0] finished;
+  bit          watch_still = 1'b0;
 
   always @(posedge cal_done) begin
     #1;
@@ -119,11 +122,13 @@ module th_cal_bench;
       fail($sformatf("outputs moved after cal_done, %b to %b", finished, outputs));
 
   // REFERENCE
-  // The model is stepped through every code, upwards with the straight comparator and back down
-  // with the swapped one, so that each code settles from its neighbour in one cycle. A search
-  // should end on the largest code whose decision keeps the bit.
+  // The model is stepped through every search code, upwards with the straight comparator and back
+  // down with the swapped one, so that each code settles from its neighbour in one cycle. A search
+  // should end on the largest code whose decision keeps the bit, and the applied code in half
+  // steps is the sum of both searches and one.
   bit  kept[2][CODES];
-  real level[CODES];
+  real level[CODES];          // output at each search code in this case
+  real nominal[HALF_CODES];   // output at each applied code without offsets
   real step_mv;               // mean trim step of the model
   int  expected_first, expected_second, expected_code;
 
@@ -135,6 +140,8 @@ module th_cal_bench;
   endfunction
 
   task automatic scan();
+    int code;
+
     if (rst_n !== 1'b0) $fatal(1, "scan with th_cal out of reset");
     scan_swap = 1'b0;
     scan_trim = '0;
@@ -142,29 +149,57 @@ module th_cal_bench;
     repeat (GAP_CYCLES) @(posedge clk);
     for (int swap = 0; swap < 2; swap++)
       for (int step = 0; step < CODES; step++) begin
+        code = swap ? CODES - 1 - step : step;
         scan_swap = swap[0];
-        scan_trim = 6'(swap ? CODES - 1 - step : step);
+        scan_trim = 7'(2 * code);
         @(negedge clk);
         #(LATE_HOLD);
-        kept[swap][scan_trim] = swap ? model_cmp : !model_cmp;
-        if (swap == 0) level[scan_trim] = vout;
+        kept[swap][code] = swap ? model_cmp : !model_cmp;
+        if (swap == 0) level[code] = vout;
       end
     scanning = 1'b0;
     expected_first = largest_kept(0);
     expected_second = largest_kept(1);
-    expected_code = (expected_first + expected_second + 1) / 2;
+    expected_code = expected_first + expected_second + 1;
   endtask
 
-  // Trim step beside a code, the larger of the two
-  function automatic real local_step(input int code);
-    real below = code > 0 ? level[code] - level[code - 1] : 0.0;
-    real above = code < CODES - 1 ? level[code + 1] - level[code] : 0.0;
-    return below > above ? below : above;
+  // Every applied code once, upwards, without offsets
+  task automatic scan_nominal();
+    if (rst_n !== 1'b0) $fatal(1, "scan with th_cal out of reset");
+    scan_swap = 1'b0;
+    scan_trim = '0;
+    scanning = 1'b1;
+    repeat (GAP_CYCLES) @(posedge clk);
+    for (int code = 0; code < HALF_CODES; code++) begin
+      scan_trim = 7'(code);
+      @(negedge clk);
+      #(LATE_HOLD);
+      nominal[code] = vout;
+    end
+    scanning = 1'b0;
+  endtask
+
+  // Search step above a search code, or below the top code
+  function automatic real step_above(input int code);
+    return code < CODES - 1 ? level[code + 1] - level[code] : level[code] - level[code - 1];
+  endfunction
+
+  // Largest residual that the two searches allow at the applied code. The searches put the
+  // outputs at 2 c1 and 2 c2 below the balance and those a step higher above it, so the applied
+  // code lies within a quarter of the two steps of their mean, and the DAC's bow at the applied
+  // code against that mean adds to it.
+  function automatic real residual_bound(input int first, input int second);
+    real mean, bow;
+
+    if (first > CODES - 2 || second > CODES - 2) $fatal(1, "a bounded case reached the top of the range");
+    mean = (nominal[2 * first] + nominal[2 * second] + nominal[2 * first + 2] + nominal[2 * second + 2]) / 4.0;
+    bow = nominal[first + second + 1] - mean;
+    return (step_above(first) + step_above(second)) / 4.0 + (bow > 0.0 ? bow : -bow) + 1e-6;
   endfunction
 
   // RESET
   task automatic check_reset_values(input string where);
-    if (short_en !== 1'b1 || cmp_en !== 1'b0 || cmp_swap !== 1'b0 || cal_done !== 1'b0 || trim !== 6'd32)
+    if (short_en !== 1'b1 || cmp_en !== 1'b0 || cmp_swap !== 1'b0 || cal_done !== 1'b0 || trim !== 7'd64)
       fail($sformatf("reset values %s, short_en %b cmp_en %b cmp_swap %b cal_done %b trim %0d",
                      where, short_en, cmp_en, cmp_swap, cal_done, trim));
   endtask
@@ -194,8 +229,8 @@ module th_cal_bench;
     int      start_edge;
     realtime released;
     real     residual;
-    real     step;
-    logic [5:0] applied;
+    real     bound;
+    logic [6:0] applied;
 
     enter_reset();
     tone_on = 1'b1;
@@ -222,9 +257,9 @@ module th_cal_bench;
 
     if (dut.first_code !== 6'(expected_first))
       fail($sformatf("%s: first search %0d expected %0d", name, dut.first_code, expected_first));
-    if (trim_before_last !== 6'(expected_second))
-      fail($sformatf("%s: second search %0d expected %0d", name, trim_before_last, expected_second));
-    if (trim !== 6'(expected_code))
+    if (trim_before_last !== 7'(2 * expected_second))
+      fail($sformatf("%s: second search %0d (half steps) expected %0d", name, trim_before_last, 2 * expected_second));
+    if (trim !== 7'(expected_code))
       fail($sformatf("%s: trim %0d expected %0d", name, trim, expected_code));
     applied = trim;
 
@@ -234,9 +269,11 @@ module th_cal_bench;
     @(negedge clk);
     #(LATE_HOLD);
     residual = vout;
-    step = local_step(trim);
-    if (bounded && (residual > step || residual < -step))
-      fail($sformatf("%s: residual %0.3f mV at code %0d, step %0.3f mV", name, residual * 1e3, trim, step * 1e3));
+    if (bounded) begin
+      bound = residual_bound(expected_first, expected_second);
+      if (residual > bound || residual < -bound)
+        fail($sformatf("%s: residual %0.3f mV at code %0d, bound %0.3f mV", name, residual * 1e3, trim, bound * 1e3));
+    end
     if (short_en !== 1'b0)
       fail($sformatf("%s: short_en high after cal_done", name));
 
@@ -264,6 +301,7 @@ module th_cal_bench;
     model.offset_v = 0.0;
     model.cmp_offset_v = 0.0;
     enter_reset();
+    scan_nominal();
     scan();
     step_mv = (level[CODES - 1] - level[0]) / (CODES - 1) * 1e3;
     if (step_mv <= 0.0) $fatal(1, "the model's output does not rise with the code");
@@ -276,7 +314,7 @@ module th_cal_bench;
     else              force decision = 1'b0;
     expected_first = level_forced ? 0 : CODES - 1;
     expected_second = level_forced ? CODES - 1 : 0;
-    expected_code = (expected_first + expected_second + 1) / 2;
+    expected_code = expected_first + expected_second + 1;
     calibrate($sformatf("comparator stuck at %b", level_forced), 1'b0);
     release decision;
   endtask
@@ -299,8 +337,10 @@ module th_cal_bench;
   endtask
 
   // SEQUENCE
-  real range_offsets[6] = '{-23.65, -11.35, -2.45, 3.15, 12.65, 24.35};   // trim steps
-  real far_offsets[4] = '{40.15, -40.15, 45.15, -45.15};
+  // The half unit is off in the searches, so the search levels sit a quarter step below the
+  // middle of the range, and every offset below keeps its distance to the ties.
+  real range_offsets[6] = '{-23.4, -11.1, -2.2, 3.4, 12.9, 24.6};   // trim steps
+  real far_offsets[4] = '{40.4, -39.9, 45.4, -44.9};
   real far_comparators[4] = '{4.8, -5.3, -5.3, 4.8};
 
   initial begin
@@ -314,7 +354,7 @@ module th_cal_bench;
 
     // Across one trim step
     for (int i = 0; i < 6; i++)
-      channel(5.05 + 0.2 * i, 1.3, 1'b1);
+      channel(5.3 + 0.2 * i, 1.3, 1'b1);
 
     // Across the range, both signs
     foreach (range_offsets[i]) begin
@@ -325,7 +365,7 @@ module th_cal_bench;
     // Beyond either end
     foreach (far_offsets[i]) begin
       channel(far_offsets[i], far_comparators[i], 1'b0);
-      if (trim !== (far_offsets[i] > 0.0 ? 6'd0 : 6'd63))
+      if (trim !== (far_offsets[i] > 0.0 ? 7'd1 : 7'd127))
         fail($sformatf("offset %0.2f mV: trim %0d, not saturated", far_offsets[i] * step_mv, trim));
     end
 
@@ -334,7 +374,7 @@ module th_cal_bench;
     stuck(1'b0);
 
     // Reset in the middle of the sequence, each followed by a full calibration
-    model.offset_v = 7.35e-3 * step_mv;
+    model.offset_v = 7.6e-3 * step_mv;
     model.cmp_offset_v = -2.3e-3 * step_mv;
     enter_reset();
     scan();

@@ -17,7 +17,7 @@ FIT_SPAN = 0.35          # V, wider than the 0.25 V peak so that the sweep's lar
 LEAD_FIT_TOP = 1e9       # Hz, above it the gate poles bend the lead's response
 PATH_INPUTS = {"min": "vdiff", "fb": "vout", "ff": "vout"}   # what each path senses
 BIAS_LEVEL = 0.2         # V, the levels of the paths' admittance runs in benches/model_paths.sp
-CODES = 64
+CODES = 128              # DAC codes in half steps; the searches use the even ones
 TONE = {"frequency": 4.6875e6, "amplitude": 0.25, "samples": 128, "bin": 15}
 SAMPLE_RATE = 40e6
 POINTS = [(39, 0.25), (63, 0.25), (15, 0.35)]   # transistor points of the sweep: bin, V peak differential
@@ -128,7 +128,7 @@ def write_parameters(path, values):
 
 
 def read_dac(path):
-    """Current at each code, one 'code current' line each, codes 0 to 63 in order."""
+    """Current at each code, one 'code current' line each, codes 0 to 127 in order."""
     if not path.is_file():
         raise MeasureError(f"no DAC table {path}")
     currents = []
@@ -142,19 +142,35 @@ def read_dac(path):
     return currents
 
 
+def trim_steps(values):
+    """Search step and DNL over the 63 steps of the even codes, and the worst distance of an odd
+    code from the middle of its two even neighbours, both in search steps."""
+    g_meff = values["g_fb"] + values["g_ff"]
+    levels = np.array([values[f"dac{code}"] for code in range(CODES)]) / g_meff
+    even, odd = levels[0::2], levels[1::2]
+    steps = np.diff(even)
+    step = float(np.mean(steps))
+    if step <= 0:
+        raise MeasureError("the trim DAC does not raise vout with the code")
+    middles = (even[:-1] + even[1:]) / 2
+    return {
+        "trim_step_mv": 1e3 * step,
+        "trim_dnl_lsb": float(np.max(np.abs(steps / step - 1))),
+        "trim_half_error_lsb": float(np.max(np.abs(odd[:-1] - middles)) / step),
+    }
+
+
 def summary(values):
     """Figures of the fitted set that a reader checks first."""
     g_meff = values["g_fb"] + values["g_ff"]
-    steps = np.diff([values[f"dac{code}"] for code in range(CODES)]) / g_meff
-    step = float(np.mean(steps))
-    return {
+    figures = {
         "gain": -values["g_min"] / g_meff,
         "g_meff_ms": 1e3 * g_meff,
         "tau_ns": 1e9 * values["c_hold"] / g_meff,
-        "trim_step_mv": 1e3 * step,
-        "trim_dnl_lsb": float(np.max(np.abs(steps / step - 1))),
-        "hd3_static_dbc": static_hd3(values, TONE["amplitude"]),
     }
+    figures.update(trim_steps(values))
+    figures["hd3_static_dbc"] = static_hd3(values, TONE["amplitude"])
+    return figures
 
 
 def static_hd3(values, amplitude):

@@ -35,7 +35,7 @@ Xmff1 mffp mffn a3n a3p ibias 0 th_gm
 Xmff2 mffp mffn a3n a3p ibias 0 th_gm
 Xcore xp xn voutp voutn voutp voutn voutp voutn acm acm lcm lcm sp sn sp sn mfbp mfbn mffp mffn clk vscm vcm ibamp ibx ibcg
 + vdd 0 th_core
-Xdac xp xn idac hi lo lo lo lo lo vdd 0 th_dac
+Xdac xp xn idac hi lo lo lo lo lo lo vdd 0 th_dac
 Xcmp voutp voutn lo lo lo cmp_q vdd 0 th_cmp
 Cwxp xp 0 60f
 Cwxn xn 0 60f

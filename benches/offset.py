@@ -6,7 +6,7 @@ import numpy as np
 
 from measure import MeasureError, crossing, emit, read_table, run_file, value_at
 
-VECTORS = ["vout", "gates", "reset", "done", "bit5", "bit4", "bit3", "bit2", "bit1", "bit0"]
+VECTORS = ["vout", "gates", "reset", "done", "bit6", "bit5", "bit4", "bit3", "bit2", "bit1", "bit0"]
 
 
 def held_mean(table, first, count, period, late):
@@ -49,7 +49,7 @@ def calibration(table, period, late, before, after, samples_before, samples_afte
     done = crossing(time, table["done"], half, True, release, time[-1])
     if done > after:
         raise MeasureError(f"calibration ends at {done * 1e9:.1f} ns, after the samples meant to follow it")
-    code = sum(int(value_at(time, table[f"bit{bit}"], time[-1]) > half) << bit for bit in range(6))
+    code = sum(int(value_at(time, table[f"bit{bit}"], time[-1]) > half) << bit for bit in range(7))
     leak = tone_amplitude(table, release, done, tone)
     return {
         "offset_before_mv": 1000 * abs(held_mean(table, before, samples_before, period, late)),

@@ -24,12 +24,12 @@ Rinn inn_src vinn 50
 
 .include $ROOT/spice/th_cal_io.inc
 
-Xdut vinp vinn voutp voutn clk ibias short_en cmp_clk cmp_swap cmp_q trim5 trim4 trim3 trim2 trim1 trim0 vdd vss th_top
+Xdut vinp vinn voutp voutn clk ibias short_en cmp_clk cmp_swap cmp_q trim6 trim5 trim4 trim3 trim2 trim1 trim0 vdd vss th_top
 Clp voutp 0 0.5p
 Cln voutn 0 0.5p
 Ccal cal_done 0 5f
 
-.save v(voutp) v(voutn) v(xdut.xopen.minp) v(xdut.xopen.minn) v(rst_n) v(cal_done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+.save v(voutp) v(voutn) v(xdut.xopen.minp) v(xdut.xopen.minn) v(rst_n) v(cal_done) v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 
 * KLU takes the extracted core's coupling capacitors about 1.5 times faster than the
 * default sparse solver, in the same time steps.
@@ -37,11 +37,12 @@ Ccal cal_done 0 5f
 
 .control
 tran 100p 1950n 0 400p
-linearize v(voutp) v(voutn) v(xdut.xopen.minp) v(xdut.xopen.minn) v(rst_n) v(cal_done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+linearize v(voutp) v(voutn) v(xdut.xopen.minp) v(xdut.xopen.minn) v(rst_n) v(cal_done) v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 let vout = v(voutp) - v(voutn)
 let gates = v(xdut.xopen.minp) - v(xdut.xopen.minn)
 let reset = v(rst_n)
 let done = v(cal_done)
+let bit6 = v(trim6)
 let bit5 = v(trim5)
 let bit4 = v(trim4)
 let bit3 = v(trim3)
@@ -50,6 +51,6 @@ let bit1 = v(trim1)
 let bit0 = v(trim0)
 set wr_singlescale
 set wr_vecnames
-wrdata calibration.txt vout gates reset done bit5 bit4 bit3 bit2 bit1 bit0
+wrdata calibration.txt vout gates reset done bit6 bit5 bit4 bit3 bit2 bit1 bit0
 .endc
 .end

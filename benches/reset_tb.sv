@@ -15,7 +15,7 @@ module th_cal_reset;
   logic       clk = 1'bx;
   logic       rst_n = 1'bx;
   logic       short_en, cmp_en, cmp_swap, cal_done;
-  logic [5:0] trim;
+  logic [6:0] trim;
   logic       model_cmp;
   wire        decision;
   real        vin = 0.0;
@@ -36,10 +36,10 @@ module th_cal_reset;
 
   // UNKNOWN OUTPUTS
   // Every output bit that is X or Z counts once at each output change and at each clock edge.
-  logic [9:0] outputs;
-  bit         counting = 1'b0;
-  int         unknown_bits = 0;
-  int         unknown_events = 0;
+  logic [10:0] outputs;
+  bit          counting = 1'b0;
+  int          unknown_bits = 0;
+  int          unknown_events = 0;
 
   assign outputs = {short_en, cmp_en, cmp_swap, cal_done, trim};
 

@@ -17,12 +17,12 @@ Rinp inp_src vinp 50
 Rinn inn_src vinn 50
 
 * CONTROL LEVELS
-* The short is off and the trim code sits at mid-scale (32).
+* The short is off and the trim code sits at mid-scale (64, search code 32).
 Xhi hi vdd 0 sg13g2_tiehi
 Xlo lo vdd 0 sg13g2_tielo
 Xcmpload cmp_load cmp_q vdd 0 sg13g2_buf_1
 
-Xdut vinp vinn voutp voutn clk ibias lo lo lo cmp_q hi lo lo lo lo lo vdd 0 th_top
+Xdut vinp vinn voutp voutn clk ibias lo lo lo cmp_q hi lo lo lo lo lo lo vdd 0 th_top
 Clp voutp 0 0.5p
 Cln voutn 0 0.5p
 

@@ -19,14 +19,16 @@ Rinp vin vinp 50
 Rinn vin vinn 50
 
 * CODE BITS
-Vb5 trim5 0 {vdd*(floor(code/32) - 2*floor(code/64))}
-Vb4 trim4 0 {vdd*(floor(code/16) - 2*floor(code/32))}
-Vb3 trim3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
-Vb2 trim2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
-Vb1 trim1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
-Vb0 trim0 0 {vdd*(code - 2*floor(code/2))}
+* The code is a search code, on the upper six bits, with the half unit off as in the search.
+Vb6 trim6 0 {vdd*(floor(code/32) - 2*floor(code/64))}
+Vb5 trim5 0 {vdd*(floor(code/16) - 2*floor(code/32))}
+Vb4 trim4 0 {vdd*(floor(code/8) - 2*floor(code/16))}
+Vb3 trim3 0 {vdd*(floor(code/4) - 2*floor(code/8))}
+Vb2 trim2 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+Vb1 trim1 0 {vdd*(code - 2*floor(code/2))}
+Vb0 trim0 0 0
 
-Xdut vinp vinn voutp voutn clk ibias cal cmp_clk cmp_swap cmp_q trim5 trim4 trim3 trim2 trim1 trim0 vdd 0 th_top
+Xdut vinp vinn voutp voutn clk ibias cal cmp_clk cmp_swap cmp_q trim6 trim5 trim4 trim3 trim2 trim1 trim0 vdd 0 th_top
 
 .options method=gear reltol=1e-5
 

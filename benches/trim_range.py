@@ -11,7 +11,7 @@ DECKS = {
     "channel": ("benches/trim_channel.sp", ["offset_mv", "code0_mv", "code63_mv"]),
     "comparator": ("benches/trim_comparator.sp", ["trip_mv", "trip_swapped_mv", "span_mv"]),
 }
-HALF_RANGE = 31.5  # codes from the centre of 0 to 63 to either end
+HALF_RANGE = 31.5  # search codes from the centre of 0 to 63 to either end
 SIGMAS = 4.5
 
 

@@ -7,14 +7,14 @@ module th_model (
     input  logic       short_en,
     input  logic       cmp_en,
     input  logic       cmp_swap,
-    input  logic [5:0] trim,
+    input  logic [6:0] trim,       // half steps
     output real        vout,       // differential output, V
     output logic       cmp
 );
 
   localparam real STEP_NS = 0.01;
   localparam real STROBE_NS = 2.0;   // strobe after clk falls, any time in hold serves
-  localparam int  CODES = 64;
+  localparam int  CODES = 128;
   localparam int  VALUES = 16 + CODES;
 
   // PARAMETERS
@@ -31,9 +31,11 @@ module th_model (
   real offset_v;              // output offset without trim current, V
   real dac_current[CODES];    // trim current at each code, raising vout, A
 
-  // MISMATCH
-  // Zero in the block simulations. A testbench sets it for each sample or case.
-  real cmp_offset_v = 0.0;    // comparator offset, V
+  // MISMATCH AND NOISE
+  // Zero in the block simulations. A testbench sets them for each sample or case.
+  real    cmp_offset_v = 0.0; // comparator offset, V
+  real    cmp_noise_v = 0.0;  // comparator noise, input referred, V rms
+  integer noise_seed = 1;     // seed of the comparator's noise draws
 
   // STATE
   real x_lead;                // lead network's pole state, V
@@ -140,9 +142,15 @@ module th_model (
 
   // COMPARATOR
   // Strobed early in the hold phase while cmp_en is high. The latch keeps its decision.
+  // Each strobe draws its own noise, in steps of a millionth of the rms.
   always @(negedge clk) begin
+    real noise;
     #(STROBE_NS);
-    if (cmp_en === 1'b1) cmp = cmp_swap ? (cmp_offset_v - vout) > 0.0 : (vout + cmp_offset_v) > 0.0;
+    if (cmp_en === 1'b1) begin
+      noise = 0.0;
+      if (cmp_noise_v > 0.0) noise = cmp_noise_v * 1e-6 * $dist_normal(noise_seed, 0, 1000000);
+      cmp = cmp_swap ? (cmp_offset_v + noise - vout) > 0.0 : (vout + cmp_offset_v + noise) > 0.0;
+    end
   end
 
 endmodule

@@ -19,7 +19,7 @@ module th_model_tone;
   string path;
 
   th_model model (.clk(clk), .vin(vin), .short_en(1'b0), .cmp_en(1'b0), .cmp_swap(1'b0),
-                  .trim(6'd32), .vout(vout), .cmp(cmp));
+                  .trim(7'd64), .vout(vout), .cmp(cmp));
 
   // CLOCK, TRACK WHILE HIGH
   initial begin

@@ -4,7 +4,7 @@
 module th_cal (
     input  logic       clk, rst_n, cmp,
     output logic       short_en, cmp_en, cmp_swap, cal_done,
-    output logic [5:0] trim
+    output logic [6:0] trim    // half steps, bit 0 is the DAC's half unit
 );
 
   typedef enum logic [2:0] {SETTLE, SEARCH, APPLY, RELEASE, IDLE} state_t;
@@ -17,8 +17,9 @@ module th_cal (
   logic [2:0] count;
   logic [5:0] pointer;       // one-hot trial bit
   logic [5:0] first_code;    // result of the first search
+  logic [5:0] search_code;   // trial code, the upper six bits of trim
   logic [5:0] decided;       // trial code after this decision
-  logic [5:0] mean_code;
+  logic [6:0] mean_code;     // sum of both searches and one half step
   logic       keep;
   logic       decide;
 
@@ -32,8 +33,14 @@ module th_cal (
   // The swapped search sees the output with inverted sign, so a high comparator keeps the bit.
   assign keep      = cmp_swap ? cmp : !cmp;
   assign decide    = (state == SEARCH) && (count == DECIDE);
-  assign decided   = keep ? trim : trim & ~pointer;
-  assign mean_code = 6'(({1'b0, first_code} + {1'b0, trim} + 7'd1) >> 1);
+  assign decided   = keep ? search_code : search_code & ~pointer;
+
+  // MEAN CODE
+  // The half unit stays off in the searches, so search code k and applied code 2k carry the same
+  // current. A search ends on the last code below the balance, so in half steps the middle of its
+  // last step is 2c + 1, and the mean of the two searches is c1 + c2 + 1.
+  assign search_code = trim[6:1];
+  assign mean_code   = {1'b0, first_code} + {1'b0, search_code} + 7'd1;
 
   // SEQUENCE
   always_ff @(posedge clk or negedge rst_n) begin
@@ -42,7 +49,7 @@ module th_cal (
       count      <= '0;
       pointer    <= 6'b100000;
       first_code <= '0;
-      trim       <= 6'd32;
+      trim       <= 7'd64;
       cmp_swap   <= 1'b0;
       short_en   <= 1'b1;
       cal_done   <= 1'b0;
@@ -61,15 +68,15 @@ module th_cal (
           if (decide) begin
             count <= '0;
             if (!pointer[0]) begin
-              trim    <= decided | (pointer >> 1);
+              trim    <= {decided | (pointer >> 1), 1'b0};
               pointer <= pointer >> 1;
             end else if (!cmp_swap) begin
               first_code <= decided;
-              trim       <= 6'b100000;
+              trim       <= 7'd64;
               pointer    <= 6'b100000;
               cmp_swap   <= 1'b1;
             end else begin
-              trim  <= decided;
+              trim  <= {decided, 1'b0};
               state <= APPLY;
             end
           end

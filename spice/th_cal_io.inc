@@ -15,13 +15,13 @@ acal_in [clk_buf rst_n cmp_q] [cal_clk_d cal_rst_d cal_cmp_d] cal_input
 * at least one clock edge.
 acal [cal_clk_d cal_rst_d cal_cmp_d]
 + [cal_short_d cal_en_d cal_swap_d cal_done_d
-+ cal_trim5_d cal_trim4_d cal_trim3_d cal_trim2_d cal_trim1_d cal_trim0_d] th_cal_logic
++ cal_trim6_d cal_trim5_d cal_trim4_d cal_trim3_d cal_trim2_d cal_trim1_d cal_trim0_d] th_cal_logic
 
 * OUT OF THE CONTROLLER
 acal_out [cal_short_d cal_en_d cal_swap_d cal_done_d
-+ cal_trim5_d cal_trim4_d cal_trim3_d cal_trim2_d cal_trim1_d cal_trim0_d]
++ cal_trim6_d cal_trim5_d cal_trim4_d cal_trim3_d cal_trim2_d cal_trim1_d cal_trim0_d]
 + [cal_logic_short cal_logic_en cal_logic_swap cal_logic_done
-+ cal_logic_trim5 cal_logic_trim4 cal_logic_trim3 cal_logic_trim2 cal_logic_trim1 cal_logic_trim0] cal_output
++ cal_logic_trim6 cal_logic_trim5 cal_logic_trim4 cal_logic_trim3 cal_logic_trim2 cal_logic_trim1 cal_logic_trim0] cal_output
 .model cal_output dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p
 
 * DRIVERS
@@ -29,6 +29,7 @@ xcal_short short_en cal_logic_short vdd vss sg13g2_buf_2
 xcal_short_b short_en_b cal_logic_short vdd vss sg13g2_inv_2
 xcal_swap cmp_swap cal_logic_swap vdd vss sg13g2_buf_2
 xcal_done cal_done cal_logic_done vdd vss sg13g2_buf_1
+xcal_trim6 trim6 cal_logic_trim6 vdd vss sg13g2_buf_1
 xcal_trim5 trim5 cal_logic_trim5 vdd vss sg13g2_buf_1
 xcal_trim4 trim4 cal_logic_trim4 vdd vss sg13g2_buf_1
 xcal_trim3 trim3 cal_logic_trim3 vdd vss sg13g2_buf_1

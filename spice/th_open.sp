@@ -1,5 +1,5 @@
 .subckt th_open vinp vinn voutp voutn fbp fbn chp chn acmo acmi lcmo lcmi sp sn ssp ssn clk ibias cal cmp_clk cmp_swap cmp_q
-+ trim5 trim4 trim3 trim2 trim1 trim0 vdd vss
++ trim6 trim5 trim4 trim3 trim2 trim1 trim0 vdd vss
 
 * BIAS
 Xbias ibias ibamp ibx ibcg idac vcm vscm vdd vss th_bias
@@ -25,7 +25,7 @@ Xcore xp xn voutp voutn fbp fbn chp chn acmo acmi lcmo lcmi sp sn ssp ssn mfbp m
 + vdd vss th_core
 
 * TRIM
-Xdac xp xn idac trim5 trim4 trim3 trim2 trim1 trim0 vdd vss th_dac
+Xdac xp xn idac trim6 trim5 trim4 trim3 trim2 trim1 trim0 vdd vss th_dac
 Xcmp voutp voutn cmp_clk cmp_swap cal cmp_q vdd vss th_cmp
 
 * WIRE ESTIMATES

@@ -150,17 +150,17 @@ def calibration_record(before_mv, after_mv, code, done_at=1.75e-6, leak_mv=0.02)
                      leak_mv * 1e-3 * np.sin(2 * math.pi * 5e6 * time + 1.1) + spikes, 0.5 * tone)
     gates = np.where(time < 300e-9, 0.0, gates)
     columns = {"scale": time, "vout": held, "gates": gates, "reset": reset, "done": done}
-    for bit in range(6):
-        columns[f"bit{bit}"] = np.where(time >= done_at, supply * ((code >> bit) & 1), supply * (bit == 5))
+    for bit in range(7):
+        columns[f"bit{bit}"] = np.where(time >= done_at, supply * ((code >> bit) & 1), supply * (bit == 6))
     return columns
 
 
 class Offset(unittest.TestCase):
     def test_known_offsets_and_code(self):
-        figures = offset.calibration(calibration_record(-14.2, 0.8, 52), 25e-9, 24e-9, 200e-9, 1900e-9, 4, 16)
+        figures = offset.calibration(calibration_record(-14.2, 0.8, 105), 25e-9, 24e-9, 200e-9, 1900e-9, 4, 16)
         self.assertAlmostEqual(figures["offset_before_mv"], 14.2, delta=1e-6)
         self.assertAlmostEqual(figures["offset_after_mv"], 0.8, delta=1e-3)
-        self.assertEqual(figures["trim_code"], 52.0)
+        self.assertEqual(figures["trim_code"], 105.0)
         self.assertAlmostEqual(figures["cal_time_ns"], 1450.0, delta=0.2)
         self.assertAlmostEqual(figures["short_leak_mv"], 0.02, delta=0.001)
 

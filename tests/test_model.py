@@ -32,7 +32,7 @@ def tables(min_gain=4e-4, fb_gain=3e-4, ff_gain=1e-4, a3=(-0.02, -0.02, -0.005))
     frequency = np.logspace(6, 9.5, 71)
     ac = {"scale": frequency, "lead": 0.25 * lead_response(frequency, 150e6, 400e6),
           "i_ch": 2j * np.pi * frequency * 0.8e-12}
-    dac = [-1.0e-6 * (code - 31.5) for code in range(64)]
+    dac = [-0.5e-6 * (code - 63.5) for code in range(128)]
     return dc, ac, dac
 
 
@@ -105,7 +105,7 @@ class Parameters(unittest.TestCase):
         self.assertAlmostEqual(values["f_zero"] / 150e6, 1, places=3)
         # the DAC's current at code 0 is delivered to xp, which the feedback path's sign reads as lowering vout
         self.assertLess(values["dac0"], 0)
-        self.assertGreater(values["dac63"], 0)
+        self.assertGreater(values["dac127"], 0)
 
     def test_inverted_loop_reads_the_same(self):
         dc, ac, dac = tables(-4e-4, -3e-4, -1e-4)
@@ -121,7 +121,7 @@ class Parameters(unittest.TestCase):
     def test_short_dac_fails(self):
         dc, ac, dac = tables()
         with self.assertRaises(MeasureError):
-            model.parameters(dc, ac, dac[:63])
+            model.parameters(dc, ac, dac[:127])
 
     def test_summary(self):
         dc, ac, dac = tables()
@@ -130,6 +130,7 @@ class Parameters(unittest.TestCase):
         self.assertAlmostEqual(figures["trim_step_mv"], 2.5, places=4)
         self.assertAlmostEqual(figures["tau_ns"], 2.0, places=4)
         self.assertLess(figures["trim_dnl_lsb"], 1e-6)
+        self.assertLess(figures["trim_half_error_lsb"], 1e-6)
 
     def test_static_hd3(self):
         values = {"g_fb": 3.0, "g_ff": 1.0, "a3_fb": -0.02, "a3_ff": 0.0, "a3_min": -0.02}
@@ -137,6 +138,49 @@ class Parameters(unittest.TestCase):
         self.assertAlmostEqual(model.static_hd3(values, 0.25), 20 * math.log10(7.8125e-5), places=6)
         values["a3_min"] = -0.01
         self.assertAlmostEqual(model.static_hd3(values, 0.25), 20 * math.log10(7.8125e-5), places=6)
+
+
+class TrimSteps(unittest.TestCase):
+    """Step, DNL and half-step error of a DAC table, 1 uA a search step into 0.5 mS."""
+
+    @staticmethod
+    def values(half=0.5, wide_step=None):
+        levels = []
+        for code in range(128):
+            search, odd = divmod(code, 2)
+            level = search + half * odd
+            if wide_step is not None and search >= wide_step:
+                level += 0.4
+            levels.append(1e-6 * level)
+        values = {"g_fb": 3e-4, "g_ff": 2e-4}
+        values.update({f"dac{code}": level for code, level in enumerate(levels)})
+        return values
+
+    def test_known_step_and_half(self):
+        figures = model.trim_steps(self.values(half=0.6))
+        self.assertAlmostEqual(figures["trim_step_mv"], 2.0, places=9)
+        self.assertLess(figures["trim_dnl_lsb"], 1e-9)
+        self.assertAlmostEqual(figures["trim_half_error_lsb"], 0.1, places=9)
+
+    def test_wide_step_in_either_half(self):
+        # one step of 1.4 in a mean of 1 + 0.4/63, wherever it lies
+        for where in (5, 60):
+            with self.subTest(step=where):
+                figures = model.trim_steps(self.values(wide_step=where))
+                mean = 1 + 0.4 / 63
+                self.assertAlmostEqual(figures["trim_dnl_lsb"], 1.4 / mean - 1, places=9)
+                self.assertAlmostEqual(figures["trim_step_mv"], 2.0 * mean, places=9)
+
+    def test_half_step_read_against_both_neighbours(self):
+        # the odd code below a wide step sits 0.2 step below the middle of its neighbours
+        figures = model.trim_steps(self.values(wide_step=30))
+        self.assertAlmostEqual(figures["trim_half_error_lsb"], 0.2 / (1 + 0.4 / 63), places=9)
+
+    def test_falling_dac_fails(self):
+        values = self.values()
+        values.update({name: -value for name, value in values.items() if name.startswith("dac")})
+        with self.assertRaises(MeasureError):
+            model.trim_steps(values)
 
 
 class DacTable(unittest.TestCase):
@@ -148,7 +192,7 @@ class DacTable(unittest.TestCase):
         return path
 
     def test_reads_in_order(self):
-        text = "* header\n" + "".join(f"{code} {code * 1e-6}\n" for code in range(64))
+        text = "* header\n" + "".join(f"{code} {code * 1e-6}\n" for code in range(128))
         self.assertAlmostEqual(model.read_dac(self.write(text))[5] / 5e-6, 1, places=9)
 
     def test_out_of_order_fails(self):

@@ -3,10 +3,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# How th_top closes th_open's pairs and how the decks tie its controls in track with code 32
+# How th_top closes th_open's pairs and how the decks tie its controls in track with code 64
 TIES = {"vss": "0", "fbp": "voutp", "fbn": "voutn", "chp": "voutp", "chn": "voutn", "acmo": "acm", "acmi": "acm",
         "lcmo": "lcm", "lcmi": "lcm", "ssp": "sp", "ssn": "sn", "cal": "lo", "cmp_clk": "lo", "cmp_swap": "lo",
-        "trim5": "hi", "trim4": "lo", "trim3": "lo", "trim2": "lo", "trim1": "lo", "trim0": "lo"}
+        "trim6": "hi", "trim5": "lo", "trim4": "lo", "trim3": "lo", "trim2": "lo", "trim1": "lo", "trim0": "lo"}
 DECKS = ["benches/model_paths.sp", "benches/blocks/power_split.sp"]
 
 

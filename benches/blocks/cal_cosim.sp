@@ -16,10 +16,11 @@ rreset reset_source rst_n 50
 .include $ROOT/spice/th_cal_io.inc
 
 * STAND-IN OUTPUT
-* Code minus 31.5 in mV plus the offset, settling with a 10 ns time constant.
-bcode code 0 V = 32*(v(trim5) > {vdd/2}) + 16*(v(trim4) > {vdd/2}) + 8*(v(trim3) > {vdd/2})
-+ + 4*(v(trim2) > {vdd/2}) + 2*(v(trim1) > {vdd/2}) + (v(trim0) > {vdd/2})
-bheld held 0 V = ({offset_mv} + v(code) - 31.5) * 1m
+* A step of 1 mV over codes in half steps, 63.5 steps in all, plus the offset, settling with a
+* 10 ns time constant.
+bcode code 0 V = 64*(v(trim6) > {vdd/2}) + 32*(v(trim5) > {vdd/2}) + 16*(v(trim4) > {vdd/2})
++ + 8*(v(trim3) > {vdd/2}) + 4*(v(trim2) > {vdd/2}) + 2*(v(trim1) > {vdd/2}) + (v(trim0) > {vdd/2})
+bheld held 0 V = ({offset_mv} + (v(code) - 63.5)/2) * 1m
 rsettle held vout 10k
 csettle vout 0 1p
 
@@ -99,12 +100,12 @@ if enable_rise lt 0 | window_open lt enable_rise
 end
 let gate_margin_ns = (window_open - enable_rise) / 1n
 
-* Expected code, by a scan over every code
+* Expected code, by a scan over every search code
 let search = 0
 let swapped = 0
 let code = 1
 while code lt 64
-  let level = offset_mv + code - 31.5
+  let level = offset_mv + code - 31.75
   if level + comparator_mv le 0
     let search = code
   end
@@ -113,8 +114,8 @@ while code lt 64
   end
   let code = code + 1
 end
-let expected_code = floor((search + swapped + 1) / 2)
-let residual_mv = offset_mv + trim_code - 31.5
+let expected_code = search + swapped + 1
+let residual_mv = offset_mv + (trim_code - 63.5)/2
 
 echo "trim_code = $&trim_code"
 echo "expected_code = $&expected_code"

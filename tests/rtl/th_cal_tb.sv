@@ -12,10 +12,10 @@ module th_cal_tb;
   logic       rst_n = 1'b1;
   logic       cmp = 1'bx;
   logic       short_en, cmp_en, cmp_swap, cal_done;
-  logic [5:0] trim;
-  logic [9:0] outputs;
+  logic [6:0] trim;
+  logic [10:0] outputs;
 
-  real    offset_mv;          // output offset at code 31.5
+  real    offset_mv;          // output offset at code 63.5, half steps
   real    comparator_mv;      // comparator offset, input referred
   int     failures = 0;
   int     strobes;
@@ -28,8 +28,9 @@ module th_cal_tb;
   always #(PERIOD / 2) clk = ~clk;
 
   // PLANT
-  function automatic real output_mv(input logic [5:0] code);
-    return offset_mv + (real'(code) - 31.5) * STEP_MV;
+  // The code counts half steps, and the half unit makes the full scale 63.5 steps.
+  function automatic real output_mv(input logic [6:0] code);
+    return offset_mv + (real'(code) - 63.5) * STEP_MV / 2.0;
   endfunction
 
   // The comparator is strobed late in the hold phase and its latch holds the decision.
@@ -48,6 +49,10 @@ module th_cal_tb;
       if (cmp_swap != (strobes > DECISIONS / 2)) begin
         failures++;
         $display("FAIL strobe %0d with cmp_swap = %b", strobes, cmp_swap);
+      end
+      if (trim[0]) begin
+        failures++;
+        $display("FAIL strobe %0d with the half unit on", strobes);
       end
       if (cmp_swap) cmp = (comparator_mv - output_mv(trim)) > 0.0;
       else          cmp = (output_mv(trim) + comparator_mv) > 0.0;
@@ -70,11 +75,11 @@ module th_cal_tb;
     end
 
   // REFERENCE
-  // Largest code whose comparison keeps the bit, found by a linear scan.
+  // Largest search code whose comparison keeps the bit, found by a linear scan.
   function automatic int search_result(input bit swapped);
     int result = 0;
     for (int code = 1; code < 64; code++) begin
-      real level = offset_mv + (real'(code) - 31.5) * STEP_MV;
+      real level = output_mv(7'(2 * code));
       bit  kept = swapped ? (comparator_mv - level) > 0.0 : !((level + comparator_mv) > 0.0);
       if (kept) result = code;
     end
@@ -82,12 +87,12 @@ module th_cal_tb;
   endfunction
 
   function automatic int expected_code();
-    return (search_result(1'b0) + search_result(1'b1) + 1) / 2;
+    return search_result(1'b0) + search_result(1'b1) + 1;
   endfunction
 
   // CHECKS
   task automatic check_reset_values(input string where);
-    if (short_en !== 1'b1 || cmp_en !== 1'b0 || cmp_swap !== 1'b0 || cal_done !== 1'b0 || trim !== 6'd32) begin
+    if (short_en !== 1'b1 || cmp_en !== 1'b0 || cmp_swap !== 1'b0 || cal_done !== 1'b0 || trim !== 7'd64) begin
       failures++;
       $display("FAIL reset values %s: short_en %b cmp_en %b cmp_swap %b cal_done %b trim %0d",
                where, short_en, cmp_en, cmp_swap, cal_done, trim);
@@ -144,7 +149,7 @@ module th_cal_tb;
     end
 
     residual = output_mv(trim);
-    if (bounded && (residual > STEP_MV || residual < -STEP_MV)) begin
+    if (bounded && (residual > STEP_MV / 2.0 || residual < -STEP_MV / 2.0)) begin
       failures++;
       $display("FAIL offset %0.2f mV comparator %0.1f mV: residual %0.2f mV", offset, comparator, residual);
     end
