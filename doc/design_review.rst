@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before any circuit was designed, by reviewers who worked
 concrete cases through it by hand. Each finding below was fixed in the plan or
 kept with its reason, and each names the bench or run that now covers it. A
-second reading of the plan (row S1) came after the first circuits existed.
+second reading of the plan (row S1) came after the first circuits existed, and
+a review of the drawn core, the model and the logic (rows D) after the channel
+had landed.
 
 .. list-table::
    :header-rows: 1
@@ -190,3 +192,22 @@ second reading of the plan (row S1) came after the first circuits existed.
        after its initial solution, and no resistor is near its rating in a
        converged operating point.
      - The design notes
+   * - D2
+     - The trim step is 1.26 to 1.44 mV, and the applied mean code
+       (c1 + c2 + 1)/2 leaves up to a whole step beside the balance. DNL (up to
+       0.27 LSB) and the comparator's noise (0.36 to 0.57 mV rms), which the
+       noiseless transient runs never see, add to it. With 24 mismatch samples
+       at slow_hot the worst residual was already 1.43 mV against 2 mV.
+     - serious
+     - The applied code has seven bits in half steps, on a DAC with a half-unit
+       cell (two unit sources in series under a cascode of twice the unit's
+       length) that follows iref as every unit does. The half unit is off in
+       the searches, so search code 32 and applied code 64 carry the same
+       current, and th_cal applies c1 + c2 + 1 half steps, the mean of the
+       middles of the two searches' last steps. An ideal DAC then leaves at most
+       half a step. The residual budget is in the design notes.
+     - The project's row ``cal_residual`` at every corner (th_cal against the
+       model fitted at the corner, 64 offsets across the range, the
+       comparator's noise from its preamplifier's .noise drawn at each strobe
+       from a fixed seed), ``offset.offset_after_mv``, the logic bench's
+       residual bound, and the planted fault ``cal_mean_rounding``

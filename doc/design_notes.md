@@ -60,9 +60,9 @@ Unless a testbench or corner is named, the figures in this list are schematic fi
 
 ## Real-number model (th_model)
 
-`model/th_model.sv` integrates C_H dvout/dt = i_dac - (i_min + i_fb + i_ff) + G_meff(0) v_os in 10 ps steps while clk is high, and holds vout while it is low. Each path gives g (v + a3 v^3 + a5 v^5 + d3 v^2 dv/dt) of its own input, and G_mff sees vout through the lead (1 + s/wz)/(1 + s/wp). The trim DAC is a table of its 64 currents, and the comparator decides 2 ns into hold on vout plus its offset, with the sign that cmp_swap sets.
+`model/th_model.sv` integrates C_H dvout/dt = i_dac - (i_min + i_fb + i_ff) + G_meff(0) v_os in 10 ps steps while clk is high, and holds vout while it is low. Each path gives g (v + a3 v^3 + a5 v^5 + d3 v^2 dv/dt) of its own input, and G_mff sees vout through the lead (1 + s/wz)/(1 + s/wp). The trim DAC is a table of its 128 currents, one for each code in half steps, and the comparator decides 2 ns into hold on vout plus its offset and, where a testbench sets it, a Gaussian noise draw, with the sign that cmp_swap sets.
 
-The model bench (`benches/model.py`) fits every parameter at the corner from two block decks and writes them to `model_params.txt` in its run folder. `benches/model_paths.sp` is the channel of th_open in track with an ammeter on each path's output, and reads each path against its own input (a DC sweep over +-0.4 V, an AC run, and the admittance about +-0.2 V). `benches/model_dac.sp` runs th_bias and th_dac over the 64 codes with X held at VDD - 0.25 V. C_H comes from its four cap_cmim units. The bench then runs the model's tone and the transistors' tone (the deck of the THD row, extracted core) and prints both.
+The model bench (`benches/model.py`) fits every parameter at the corner from two block decks and writes them to `model_params.txt` in its run folder. `benches/model_paths.sp` is the channel of th_open in track with an ammeter on each path's output, and reads each path against its own input (a DC sweep over +-0.4 V, an AC run, and the admittance about +-0.2 V). `benches/model_dac.sp` runs th_bias and th_dac over the 128 codes with X held at VDD - 0.25 V. The step and DNL are taken over the 64 even codes, which the searches use. C_H comes from its four cap_cmim units. The bench then runs the model's tone and the transistors' tone (the deck of the THD row, extracted core) and prints both.
 
 What sets HD3, from the transistors' samples and the fitted paths:
 
@@ -90,18 +90,18 @@ Figures from the model bench in `.ci/run` on a fresh clone of this tree (2026-12
 
 ## Calibration logic around the model
 
-`benches/logic_tb.sv` runs th_cal against th_model in Icarus, with a full-scale 5 MHz tone at the pins through every calibration. The logic bench fits the model at typical from the blocks first, as the model bench does. Before each case th_cal is held in reset, and the bench steps the model through all 64 codes with either comparator polarity. The largest code that keeps the bit in each search gives the expected codes, so the expectation never comes from th_cal itself. The offsets are given in trim steps of the fitted model, so the cases keep their place in the range at any corner. `benches/reset_tb.sv` starts with clock, reset and comparator unknown, and counts every unknown output bit from the first reset on.
+`benches/logic_tb.sv` runs th_cal against th_model in Icarus, with a full-scale 5 MHz tone at the pins through every calibration. The logic bench fits the model at typical from the blocks first, as the model bench does. Before each case th_cal is held in reset, and the bench steps the model through all 64 search codes (the even codes, with the half unit off) with either comparator polarity. The largest code that keeps the bit in each search gives the expected search codes c1 and c2, and the expected applied code is c1 + c2 + 1 in half steps, so the expectation never comes from th_cal itself. The residual after each calibration in range must lie within a quarter of the two searches' last steps of their mean, plus the DAC's bow at the applied code against that mean, which a scan of all 128 codes gives. The offsets are given in trim steps of the fitted model, so the cases keep their place in the range at any corner. `benches/reset_tb.sv` starts with clock, reset and comparator unknown, and counts every unknown output bit from the first reset on.
 
 | Case | Calibrations |
 |---|---|
 | offset swept across one trim step | 6 |
 | offsets across the range, comparator offsets of both signs | 12 |
-| offsets beyond either end, code must end at 0 or 63 | 4 |
+| offsets beyond either end, code must end at 1 or 127 | 4 |
 | comparator stuck high and stuck low | 2 |
 | reset while settling, in each search, at two strobes, on a decision edge, while the mean is applied, after cal_done, each followed by a full calibration | 7 |
 
 - **Step taken as 1 mV.** The first bench placed its offsets in millivolts for a 1 mV step. With the fitted step of 1.43 mV the range reaches 45 mV, so the cases meant to lie beyond it (40 and 45 mV) were inside, and four saturation checks failed (`signoff sim signoff/banhold.toml logic`). The offsets are now in steps of the scanned model.
-- **Ties.** An offset that puts a search level exactly on a code level makes the decision depend on how far vout has settled, which differs between the scan's one-cycle steps and the search's three-cycle gaps. The offsets stay at least 0.05 step from such a tie.
+- **Ties.** An offset that puts a search level exactly on a code level makes the decision depend on how far vout has settled, which differs between the scan's one-cycle steps and the search's three-cycle gaps. The offsets stay at least 0.05 step from such a tie. The half unit, off in the searches, moves every search level a quarter step down, which would have put the case at 5.45 steps with 1.3 steps of comparator offset on a tie in the first search, so every offset moved up a quarter step with it.
 - **Reset of cmp_en.** With cmp_en reset only synchronously, the reset test counts 3 unknown bits, so the falling-edge register keeps its asynchronous reset.
 
 ## Calibration logic through the stock flow
@@ -169,7 +169,7 @@ NMOS swap switches (2.5/0.35 um) feed a pseudo-differential preamp (NMOS pair 10
 | delay at 0.5 mV, worst (ns) | 0.62 | 1.10 | 1.33 | 0.37 |
 | preamp current with en high (uA) | 47 to 52 | 34 to 40 | 24 to 26 | 64 to 67 |
 
-These are schematic figures from `benches/blocks/cmp_decide.sp` and `cmp_kick.sp`. The comparator misses two figures of its own budget, neither of them a row: the one-state offset is 11 to 13.5 mV at 3 sigma against 10 mV, and the input noise is about 0.36 to 0.57 mV rms against 0.3 mV (the preamp's .noise plus a hand estimate for the StrongARM). Both searches still stay inside the DAC range, and the swap cancels everything after the switches.
+These are schematic figures from `benches/blocks/cmp_decide.sp` and `cmp_kick.sp`. The comparator misses two figures of its own budget, neither of them a row: the one-state offset is 11 to 13.5 mV at 3 sigma against 10 mV, and the input noise is 0.36 to 0.57 mV rms against 0.3 mV. That figure is the preamp's .noise alone, referred to the input (`benches/cmp_noise.sp`, see the offset after calibration below), and the StrongARM's own noise is not simulated. Both searches still stay inside the DAC range, and the swap cancels everything after the switches.
 
 - **Switch mismatch survived the swap.** The first cut had the StrongARM right behind NMOS swap switches. When the strobe rose, the input pair's channel charge pulled both gates down 150 to 180 mV, and they recovered through switches that are barely on at mid-supply. The switches' mismatch turned that into a differential error ahead of the swap, which the two searches cannot cancel (residual sigma 4.5 mV at typical, 8.1 mV at slow_cold). Wider switches, a weaker tail, kick-cancelling capacitors and CMOS switches each failed. The preamp now keeps the kick off the switches, and its own offset lies after the swap.
 - **Preamp current set by VGS alone.** With its gates at VDD/2 and sources at ground, the preamp drew 134 to 414 uA and its outputs fell to 0.13 V. One rppd foot resistor under both sources now sets the current (25 to 66 uA) and leaves the differential gain alone.
@@ -178,22 +178,57 @@ These are schematic figures from `benches/blocks/cmp_decide.sp` and `cmp_kick.sp
 
 ## Trim DAC (th_dac)
 
-Each unit is 0.5/8 um, self-cascoded by 1/4 um, so the unit current is iref/25 (0.56 uA at 14 uA). Bit k steers 2^k units to xp when high, through 1/0.5 um NMOS switches, with its own inverters for the complements.
+Each unit is 0.5/8 um, self-cascoded by 1/4 um, so the unit current is iref/25 (0.56 uA at 14 uA). The code has seven bits and counts half steps. Bit k (k of 1 to 6) steers 2^(k-1) units to xp when high, through 1/0.5 um NMOS switches, with its own inverters for the complements. Bit 0 steers a half unit, which is two unit sources in series under a 1/8 um cascode, so it has the unit's width and foot voltage and follows iref and the unit's systematic errors as every unit does. The searches use the even codes with the half unit off, so search code k and applied code 2k are the same bits and carry the same current (search code 32 is applied code 64). Bit 0 low sends the half unit to xn, as a low bit does with its units, so the full scale is 63.5 steps and the DAC's zero lies at applied code 63.5 (search code 31.75).
 
 | Figure | typical | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
 | step (uA differential) | 1.134 | 1.119 | 1.117 | 1.151 |
-| DNL (LSB) | 0.21 | 0.28 | 0.24 | 0.17 |
-| capacitance on X (fF) | 7.1 | 7.7 | 7.1 | 6.7 |
+| DNL over the 63 search steps (LSB) | 0.21 | 0.28 | 0.24 | 0.17 |
+| half unit, mean of odd less even code (LSB) | 0.522 | 0.525 | 0.535 | 0.519 |
+| worst odd code from the middle of its neighbours (LSB) | 0.13 | 0.17 | 0.15 | 0.10 |
+| capacitance on X (fF) | 7.9 | 8.6 | 8.0 | 7.5 |
 
-Schematic figures from `benches/blocks/dac_sweep.sp` with iref at 14 uA. With seeds 1 to 8 it stays monotonic, with DNL at most 0.35 LSB.
+Schematic figures from `benches/blocks/dac_sweep.sp` with iref at 14 uA (`signoff sim signoff/banhold.toml dac_sweep --corner C`). All 128 codes are monotonic at every corner. The half unit's own error is 4 to 7 % of a half step, so most of the odd codes' distance from the middle of their neighbours is the DNL of the step they split. With seeds 1 to 8 the six-bit DAC stayed monotonic, with DNL at most 0.35 LSB (not rerun with the half unit). The half unit added 0.8 fF on X, and the settling and stability rows were not rerun for it.
 
 - **Full scale high.** A plain mirror gave +4.3 % of full scale at typical and +7.6 % at fast_cold, because the reference diode sits at 0.36 to 0.45 V while the sink drains sit at 0.46 to 0.94 V. The self-cascoded units bring it to +2.0 % and +3.6 %.
 
 ## Calibration controller (th_cal)
 
-The controller runs the plan's sequence in 58 cycles (1427.9 ns from reset release at typical in `benches/blocks/cal_cosim.sp`, with the RTL in d_cosim and kit cells at the boundary against a behavioural stand-in). Its reset release is synchronised by two flops inside the 8 settle cycles. The comparator strobe is a window from the kit's cells (a NOR of the clock and the clock through seven sg13g2_dlygate4sd3_1) gated by cmp_en, which comes from a falling-edge register, so the enable never changes while the window is open. The strobe rises 1.9 ns (fast_cold) to 4.4 ns (slow_hot) after hold begins. Yosys maps it to 145 generic cells, 31 of them flops.
+The controller runs the plan's sequence in 58 cycles (1428 ns from reset release at typical in `benches/blocks/cal_cosim.sp`, with the RTL in d_cosim and kit cells at the boundary against a behavioural stand-in). Its reset release is synchronised by two flops inside the 8 settle cycles. The comparator strobe is a window from the kit's cells (a NOR of the clock and the clock through seven sg13g2_dlygate4sd3_1) gated by cmp_en, which comes from a falling-edge register, so the enable never changes while the window is open. The strobe rises 1.9 ns (fast_cold) to 4.4 ns (slow_hot) after hold begins. The trim output has seven bits in half steps. It holds the trial code on its upper six bits with bit 0 low through both searches, and then takes c1 + c2 + 1 (see below). Yosys 0.69 maps it to 147 generic cells, 32 of them flops (`synth -top th_cal`, 142 and 31 with the six-bit trim).
 
 - **Strobe too early.** One delay cell gives 0.25 ns at fast_cold. Seven in series give 1.88 ns.
 - **Lower-case path.** ngspice lower-cases the d_cosim path, so the image could not be found under a folder with capitals. The project must sit in a lower-case path, and `.ci/run` moves to one if it must.
 - **Reset at time zero.** ivlng sets the inputs before the Verilog processes wait, so a reset that is low from time zero is not seen as an edge. Every deck holds rst_n low across at least one clock edge.
+
+## Offset after calibration
+
+A search ends on the last code below the balance, so the balance lies within the search's last step, whose middle is 2c + 1 in half steps. th_cal applies c1 + c2 + 1, the mean of the two middles, and the comparator's offset, which moves the two searches apart by equal amounts, cancels in the sum. What is left is:
+
+- the quantisation, at most half a step for an ideal DAC,
+- the DAC's bow at the applied code against the mean of the four levels that bound the two searches, which the DNL of those steps and the half unit's own error make,
+- decisions that the comparator's noise turns, mostly the last ones of each search, where the held output lies within a few noise rms of the trial level.
+
+The project's row `cal_residual` (`benches/cal_residual.py`) measures the sum. It fits the model at the corner as model_params does, runs the comparator's noise deck, and then runs th_cal against the model in Icarus (`benches/residual_tb.sv`) for 48 channel offsets evenly across +-26 steps, whose spacing puts them at every place within a step. The comparator's offsets follow a golden-ratio sequence over +-3.2 steps. The model's comparator adds a Gaussian draw at each strobe ($dist_normal, seed 7) of the rms that the noise deck gives. Each case is a calibration from reset, and its residual is the held output three cycles after cal_done. The row is the worst magnitude over the cases, at most 2 mV.
+
+The noise figure comes from `benches/cmp_noise.sp`, a .noise of th_cmp with en high and the strobe low, so the preamplifier drives the StrongARM in reset as it does until the strobe, with its inputs at VDD/2 from ideal sources. The output density of the preamplifier (noise1 plot) is integrated from 1 kHz to 100 GHz, where the preamplifier's own pole near 1 GHz closes the band, and referred to the input through the gain at 1 MHz. Flicker noise below 10 MHz adds about 1 % at typical. The figure leaves out the StrongARM's own noise in its decision, which .noise cannot see and which the preamplifier's gain of 3 to 3.8 divides, and the channel's own held noise (below). It keeps the slow noise that the swap would partly cancel, so that part errs high.
+
+| Term | typical | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|
+| search step (mV) | 1.425 | 1.438 | 1.265 | 1.439 |
+| half a step, the quantisation bound (mV) | 0.71 | 0.72 | 0.63 | 0.72 |
+| DNL of the search steps (LSB, mV) | 0.21, 0.30 | 0.27, 0.40 | 0.23, 0.29 | 0.17, 0.25 |
+| odd code from the middle of its neighbours (LSB, mV) | 0.13, 0.18 | 0.16, 0.23 | 0.15, 0.19 | 0.11, 0.15 |
+| comparator noise, input referred (uV rms) | 452 | 569 | 413 | 358 |
+| preamplifier gain at 1 MHz | 3.39 | 2.96 | 3.41 | 3.84 |
+| worst residual without noise (mV) | 0.68 | 0.67 | 0.60 | 0.66 |
+| worst residual with the comparator's noise, row `cal_residual` (mV) | 1.11 | 1.56 | 0.97 | 1.14 |
+| rms of the 48 residuals with noise (mV) | 0.44 | 0.57 | 0.39 | 0.42 |
+
+All figures come from the model fitted to the schematic blocks and the extracted core at the corner, from `signoff sim signoff/banhold.toml cal_residual --corner C` (the step, DNL and odd-code figures are the same as model_params gives). The noiseless row is the same bench's compiled testbench run again in its run folder with +noise=0. Without noise every residual stays within the half step and the DAC's bow, and the noise adds up to 0.9 mV to the worst case. The worst case is a rare event and moves with the draws. Seeds 1 to 7 of the same 48 cases at slow_hot give 0.87 to 1.62 mV (seed 7 is the row's).
+
+The whole channel on transistors with th_cal in d_cosim (`signoff sim signoff/banhold.toml offset --corner C --samples 4`, extracted core) gives 0.24 to 0.87 mV after calibration at typical and 0.18 to 0.61 mV at slow_hot. Its devices are silent in transient, so it sees no noise, and its figure also holds what the calibration leaves out, chiefly the input divider's mismatch (review row R10) and the comparator's swap residual. With the new devices of th_dac in the netlist, the fixed seeds no longer give the samples of the six-bit design (offset before trim 3.3 to 7.4 mV at typical, against 5.3 to 14.6 mV for the same seeds before).
+
+- **Mean code without its half step.** Applying c1 + c2 half steps, the plain sum of the searches, puts the code at the foot of the mean step rather than its middle, so the residual of an ideal DAC lies anywhere from a whole step below the balance up to it, no better than the six-bit mean. The analysis found it first. The planted fault `tests/faults/cal_mean_rounding.patch` is that controller, and the logic bench counts 50 failures with it at typical, among them 15 residuals outside their bound (up to 1.18 mV against 0.73 mV). th_cal applies c1 + c2 + 1.
+- **Six-bit mean under noise.** The previous controller, which applied (c1 + c2 + 1)/2 on the six-bit code, run in the same bench over the same 48 cases and draws, gives 1.31, 1.30, 1.17 and 1.34 mV without noise and 1.59, 2.31, 1.40 and 1.62 mV with the comparator's noise (typical, slow_hot, slow_cold, fast_cold). At slow_hot it misses the 2 mV row.
+- **Bench time.** With 64 cases the bench took 147 to 154 s at slow_cold and fast_cold with two runs on the machine, too near the 3 minutes of review row R13 under CI's load. With 48 cases it takes 106 to 125 s, two runs at a time, the model fit included.
+- **Channel noise left out (open).** Each held sample that the comparator decides on carries the channel's own noise, 747 to 902 uV rms over the corners from the noise bench (.noise in track plus 2kT/C_H, `signoff sim signoff/banhold.toml noise --corner C`), which is larger than the comparator's. With both in quadrature at each strobe, the 48 cases give 1.59, 1.56, 1.40 and 1.62 mV at the four corners with seed 7, but seeds 1 to 6 at slow_hot give 1.56 to 2.72 mV, and two of the seven exceed 2 mV. The row keeps the comparator's noise alone, so it does not cover this. Deciding the last bits of each search by a majority of several strobes would cut the noise's share, and the calibration has about 570 ns left within its 2 us.
