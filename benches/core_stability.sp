@@ -31,7 +31,7 @@ Xmfb1 mfbp mfbn xn xp ibias 0 th_gm
 Xmfb2 mfbp mfbn xn xp ibias 0 th_gm
 Xmfb3 mfbp mfbn xn xp ibias 0 th_gm
 Xmff1 mffp mffn xn xp ibias 0 th_gm
-Xdac xp xn idac hi lo lo lo lo lo vdd 0 th_dac
+Xdac xp xn idac hi lo lo lo lo lo lo vdd 0 th_dac
 Cwxp xp 0 60f
 Cwxn xn 0 60f
 Cwmfbp mfbp 0 50f
