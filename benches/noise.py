@@ -26,7 +26,7 @@ GROUPS = [
      [CORE + r"xsteer\.x[mr][45][a-j]\."], [CORE + r"xsteer\.s[45][a-j]$"]),
     ("input_shift", "input th_shift (divider legs, gate switches, mean network)", [DUT + r"xshift\."], []),
     ("opamp_input_pair", "op-amp input pair", [CORE + r"xamp\.xmin[pn]\."], []),
-    ("main_sinks", "main sinks at S (th_steer XM9, XM10)", [CORE + r"xsteer\.xm(9|10)\."], []),
+    ("main_sinks", "main sinks at S (th_steer XM9, XM10)", [CORE + r"xsteer\.xm(9|10)[ab]\."], []),
     ("gmin_units", "G_min units", [DUT + r"xmin\d+\."], []),
     ("core_resistors", "rppd of the core (feedback divider, its mean network, lead)",
      [CORE + r"x(shift|lead)\.xr"], [CORE + r"xshift\.(tap[pn]|avg[pn]|mid)$", DUT + r"mff[pn]$"]),

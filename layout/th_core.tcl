@@ -300,30 +300,30 @@ proc row {ybase levels glevels devices} {
 # FEEDBACK DIVIDER AND LEAD NETWORK
 # The legs of each resistor are series segments, placed so that the two
 # sides alternate and each side's upper and lower legs share one centroid.
-set S(Rdiv) {8 45}
+set S(Rdiv) {11.3 32}
 set S(Ravg) {1 47.5}
-set S(Rlead) {1 16}
-set S(Rlag) {1 10.7}
+set S(Rlead) {1 10.7}
 set S(Cdiv) 12.5
 set S(Ccmp) 7.5
-set S(Clead) 9
+set S(Clead) 11
 set S(sh_XM1) {n 0.5 0.13 1}
 set S(sh_XM2) {p 1 0.13 1}
-set S(sh_XM3) {p 8 0.13 2}
-set S(sh_XM4) {p 8 0.13 2}
+set S(sh_XM3) {p 16 0.13 4}
+set S(sh_XM4) {p 16 0.13 4}
 set S(sh_XM5) {p 1 0.13 1}
 set S(sh_XM6) {p 1 0.13 1}
 set S(sh_XM7) {p 2 0.13 1}
 set S(sh_XM8) {p 2 0.13 1}
 
-proc divider {x0 y0} {
+proc divider {x0 y0 mean} {
+    array set avg $mean
     set yb [expr {$y0 + 7.3}]
     set bot [expr {$yb - 1.0}]
     foreach {net k} {tapp 4 tapn 5 vdd 6 fbp 7 fbn 8} {set track($net) [expr {$bot - $k * 0.8}]}
 
     # divider legs
     set pitch [expr {[lindex $::S(Rdiv) 0] + 0.7}]
-    set xr [expr {$x0 + 4.5}]
+    set xr [expr {$x0 + [lindex $::S(Rdiv) 0] / 2.0 + 0.5}]
     set i 0
     foreach r {D R1 R3 R2 R4 R2 R4 R1 R3 R1 R3 R2 R4 R2 R4 R1 R3 D} {
         leg Rdiv.$i [expr {$xr + $i * $pitch}] $yb
@@ -351,27 +351,8 @@ proc divider {x0 y0} {
         end Rdiv.$i bot $net [expr {$bot - $k * 0.8}]
     }
 
-    # averaging legs
-    set xs [expr {$xr + 17 * $pitch + 6.0}]
-    set pitch [expr {[lindex $::S(Ravg) 0] + 0.7}]
-    for {set i 0} {$i < 10} {incr i} {leg Ravg.$i [expr {$xs + $i * $pitch}] $yb}
-    set top [expr {[dict get $::dev(Ravg.0) hi] + 1.2}]
-    foreach i {0 9} {
-        set d $::dev(Ravg.$i)
-        vwire m2 [dict get $d x] [dict get $d lo] [dict get $d hi]
-        end Ravg.$i bot vdd $track(vdd)
-    }
-    foreach {a b k net} {1 3 0 ja1 5 7 0 ja2 2 4 1 jb1 6 8 1 jb2} {
-        end Ravg.$a top $net [expr {$top + $k * 0.8}]
-        end Ravg.$b top $net [expr {$top + $k * 0.8}]
-    }
-    foreach {a b k net} {3 5 0 ja3 4 6 1 jb3 7 8 0 mid 1 1 2 avgp 2 2 3 avgn} {
-        end Ravg.$a bot $net [expr {$bot - $k * 0.8}]
-        end Ravg.$b bot $net [expr {$bot - $k * 0.8}]
-    }
-
     # switches and the calibration inverter, cal tied to vss
-    set xm [expr {$xs + 10 * $pitch + 5.0}]
+    set xm [expr {$xr + 17 * $pitch + [lindex $::S(Rdiv) 0] / 2.0 + 4.0}]
     set yp [expr {$y0 + 34.0}]
     array set level {vdd 1.0 mfbp 1.8 mfbn 1.8 tapp 2.6 tapn 2.6 cal_b 2.6 avgp 3.4 avgn 3.4 mid 3.4}
     set x $xm
@@ -383,7 +364,7 @@ proc divider {x0 y0} {
         set x [expr {$x + 3.0}]
     }
     set xe [expr {$x - 1.5}]
-    tap n vdd [expr {$xm - 2.0}] $xe [expr {$yp - 1.0}]
+    tap n vdd [expr {$xm - 2.0}] $xe [expr {$yp - 1.0}] [list [expr {$xm - 1.7}] [expr {$xm + 16.1}]]
     set g [expr {[dict get $::dev(sh_XM3) gy] + 1.0}]
     foreach m {XM5 XM7 XM8 XM6} {gate sh_$m r cal_b $g}
     foreach m {XM3 XM2 XM4} {gate sh_$m l vss [expr {$g + 0.8}]}
@@ -400,12 +381,38 @@ proc divider {x0 y0} {
 
     # to the legs
     link tapp [expr {$xm - 1.2}] [expr {$yp - 2.6}] [expr {$bot - 4 * 0.8}]
-    link avgp [expr {$xm - 2.0}] [expr {$yp - 3.4}] [expr {$bot - 2 * 0.8}]
-    link mid [expr {$xat(XM7) + 1.5}] [expr {$yp - 3.4}] $bot
-    link avgn [expr {$xe + 0.7}] [expr {$yp - 3.4}] [expr {$bot - 3 * 0.8}]
+    link avgp [expr {$xm - 2.0}] [expr {$yp - 3.4}] $avg(avgp)
+    link mid [expr {$xat(XM7) + 1.5}] [expr {$yp - 3.4}] $avg(mid)
+    link avgn [expr {$xe + 0.7}] [expr {$yp - 3.4}] $avg(avgn)
     link tapn [expr {$xe + 1.5}] [expr {$yp - 2.6}] [expr {$bot - 5 * 0.8}]
     link vdd [expr {$xe - 0.3}] [expr {$yp - 1.0}] $track(vdd)
     set ::ports(divider) [list xm $xm xe $xe yp $yp track [array get track] bot $bot]
+}
+
+# averaging legs of the mean network, left edge at xs, their top buses up to ytop;
+# the ends toward the switches are on top
+proc mean {xs ytop} {
+    lassign $::S(Ravg) w l
+    set m2 $::geo([gen rppd w $w l $l nx 1 guard 0 bar 0],m2)
+    set yb [expr {$ytop - 5.2 + 0.185 - ([lindex $m2 3] - [lindex $m2 1])}]
+    set pitch [expr {$w + 0.7}]
+    for {set i 0} {$i < 10} {incr i} {leg Ravg.$i [expr {$xs + $i * $pitch}] $yb}
+    set bot [expr {$yb - 1.0}]
+    set top [expr {[dict get $::dev(Ravg.0) hi] + 1.2}]
+    foreach i {0 9} {
+        set d $::dev(Ravg.$i)
+        vwire m2 [dict get $d x] [dict get $d lo] [dict get $d hi]
+        end Ravg.$i top vdd [expr {$top + 4.0}]
+    }
+    foreach {a b k net} {1 3 0 ja1 5 7 0 ja2 2 4 1 jb1 6 8 1 jb2} {
+        end Ravg.$a bot $net [expr {$bot - $k * 0.8}]
+        end Ravg.$b bot $net [expr {$bot - $k * 0.8}]
+    }
+    foreach {a b k net} {3 5 0 ja3 4 6 1 jb3 1 1 2 avgp 2 2 3 avgn 7 8 4 mid} {
+        end Ravg.$a top $net [expr {$top + $k * 0.8}]
+        end Ravg.$b top $net [expr {$top + $k * 0.8}]
+    }
+    set ::ports(mean) [list avgp [expr {$top + 1.6}] avgn [expr {$top + 2.4}] mid [expr {$top + 3.2}] vdd [expr {$top + 4.0}]]
 }
 
 # lead network, its capacitors and the divider capacitors, beside the hold capacitors
@@ -415,51 +422,47 @@ proc lead {x0 y0 track} {
     set yb [expr {$y0 + 3.6}]
     set pitch [expr {[lindex $::S(Rlead) 0] + 0.7}]
     set i 0
-    foreach r {D R1 R3 R2 R4 R1 R3 D} {
-        set x [expr {$x0 + 28.0 + $i * $pitch}]
-        leg [expr {$r in {R2 R4} ? "Rlag" : "Rlead"}].$i $x $yb
+    foreach r {D R1 R3 R2 R4 R2 R4 R1 R3 D} {
+        leg Rlead.$i [expr {$x0 + 28.0 + $i * $pitch}] $yb
         incr i
     }
     set top [expr {[dict get $::dev(Rlead.0) hi] + 1.2}]
-    foreach i {0 7} {
+    foreach i {0 9} {
         set d $::dev(Rlead.$i)
         vwire m2 [dict get $d x] [dict get $d lo] [dict get $d hi]
-        end Rlead.$i top vdd [expr {$top + 1.6}]
+        end Rlead.$i bot vdd [expr {$bot - 3.2}]
     }
-    end Rlag.3 top vdd [expr {$top + 1.6}]
-    end Rlag.4 top vdd [expr {$top + 1.6}]
-    end Rlead.1 top jl1 $top
-    end Rlead.5 top jl1 $top
-    end Rlead.2 top jl2 [expr {$top + 0.8}]
-    end Rlead.6 top jl2 [expr {$top + 0.8}]
-    end Rlag.3 bot mffp $bot
-    end Rlead.5 bot mffp $bot
-    end Rlag.4 bot mffn [expr {$bot - 0.8}]
-    end Rlead.6 bot mffn [expr {$bot - 0.8}]
-    end Rlead.1 bot fbp [expr {$bot - 1.6}]
-    end Rlead.2 bot fbn [expr {$bot - 2.4}]
+    foreach {a b k net} {1 7 0 jl1 2 8 1 jl3 3 5 2 jl2 4 6 3 jl4} {
+        end Rlead.$a top $net [expr {$top + $k * 0.8}]
+        end Rlead.$b top $net [expr {$top + $k * 0.8}]
+    }
+    foreach {i net k} {7 mffp 0 3 mffp 0 8 mffn 1 4 mffn 1 1 fbp 2 2 fbn 3 5 vdd 4 6 vdd 4} {
+        end Rlead.$i bot $net [expr {$bot - $k * 0.8}]
+    }
+    set e [expr {$::S(Clead) / 2.0 + 1.45}]
     set ylc [expr {$top + 10.0}]
-    cap Clead.1 [expr {$x0 + 7.0}] $ylc -2.5 -6.0 2.5 -6.0
-    cap Clead.2 [expr {$x0 + 19.5}] $ylc -2.5 -6.0 2.5 -6.0
+    cap Clead.1 [expr {$x0 + 7.0}] $ylc -2.5 -$e 2.5 -$e
+    cap Clead.2 [expr {$x0 + 21.0}] $ylc -2.5 -$e 2.5 -$e
     landing Clead.1 t fbp [expr {$bot - 1.6}]
     landing Clead.1 b mffp $bot
     landing Clead.2 t fbn [expr {$bot - 2.4}]
     landing Clead.2 b mffn [expr {$bot - 0.8}]
     set ydc [expr {$ylc + 21.0}]
-    cap Cdiv.1 [expr {$x0 + 8.0}] $ydc -3 7.7 3 7.7
-    cap Cdiv.2 [expr {$x0 + 24.0}] $ydc -3 7.7 3 7.7
+    cap Cdiv.1 [expr {$x0 + 6.0}] $ydc -3 7.7 3 7.7
+    cap Cdiv.2 [expr {$x0 + 22.0}] $ydc -3 7.7 3 7.7
     landing Cdiv.1 t fbp $t(fbp)
     landing Cdiv.1 b tapp $t(tapp)
     landing Cdiv.2 t fbn $t(fbn)
     landing Cdiv.2 b tapn $t(tapn)
     link fbp [expr {$x0 + 1.0}] [expr {$bot - 1.6}] $t(fbp)
     link fbn [expr {$x0 + 2.0}] [expr {$bot - 2.4}] $t(fbn)
-    set ::ports(lead) [list vdd [list [expr {$x0 + 41.0}] [expr {$top + 1.6}]] mffp [list [expr {$x0 + 3.0}] $bot] \
+    set ::ports(lead) [list vdd [list [expr {$x0 + 46.0}] [expr {$bot - 3.2}]] mffp [list [expr {$x0 + 3.0}] $bot] \
         mffn [list [expr {$x0 + 4.0}] [expr {$bot - 0.8}]]]
 }
 
-# tap compensation, right of the divider switches: top plates to fbp and fbn, bottom
-# plates to the gate lines, which come down from the switches on Metal4
+# tap compensation of the feedback th_shift (XC3, XC4), under the divider
+# switches: top plates to fbp and fbn, bottom plates to the gate lines, which
+# come down from the switches on Metal4
 proc compensation {track} {
     array set t $track
     set d $::ports(divider)
@@ -470,8 +473,8 @@ proc compensation {track} {
     set ybn [expr {$yp - 14.8}]
     link mfbp [expr {$xm + 3.1}] [expr {$yp - 1.8}] $ybp
     link mfbn [expr {$xm + 15.1}] [expr {$yp - 1.8}] $ybn
-    cap Ccmp.1 [expr {$xe + 18.6}] [expr {$yp - 23.0}] -2.0 -5.2 2.0 5.2
-    cap Ccmp.2 [expr {$xe + 27.6}] [expr {$yp - 23.0}] -2.0 -5.2 2.0 5.2
+    cap Ccmp.1 [expr {$xm + 3.0}] [expr {$yp - 23.0}] -2.0 -5.2 2.0 5.2
+    cap Ccmp.2 [expr {$xm + 15.0}] [expr {$yp - 23.0}] -2.0 -5.2 2.0 5.2
     landing Ccmp.1 t fbp $t(fbp)
     landing Ccmp.1 b mfbp $ybp
     landing Ccmp.2 t fbn $t(fbn)
@@ -484,7 +487,7 @@ proc compensation {track} {
 # plates land on the VG lines in the middle channel, which leave at the bottom
 # towards the switches; the bottom plates land on the output lines in the side
 # channels, joined across the top.
-set S(Ch) 11.5
+set S(Ch) 13.9
 
 proc hold {x0 y0} {
     set pitch [expr {$::S(Ch) + 3.8}]
@@ -513,15 +516,17 @@ proc hold {x0 y0} {
     }
 
     # dummy ring on Metal5, open where the VG lines leave
+    set out [expr {$::S(Ch) / 2.0 + 0.25}]
+    set in [expr {$::S(Ch) / 2.0 - 0.75}]
     foreach r {0 5} {
         foreach c {0 1 2} {
             if {$r == 5 && $c == 1} continue
-            rect m5 [expr {$xc($c) + 6}] [expr {$yr($r) - 5}] [expr {$xc([expr {$c + 1}]) - 6}] [expr {$yr($r) + 5}]
+            rect m5 [expr {$xc($c) + $out}] [expr {$yr($r) - $in}] [expr {$xc([expr {$c + 1}]) - $out}] [expr {$yr($r) + $in}]
         }
     }
     foreach c {0 3} {
         for {set r 0} {$r < 5} {incr r} {
-            rect m5 [expr {$xc($c) - 5}] [expr {$yr([expr {$r + 1}]) + 6}] [expr {$xc($c) + 5}] [expr {$yr($r) - 6}]
+            rect m5 [expr {$xc($c) - $in}] [expr {$yr([expr {$r + 1}]) + $out}] [expr {$xc($c) + $in}] [expr {$yr($r) - $out}]
         }
     }
 
@@ -543,15 +548,17 @@ proc hold {x0 y0} {
 }
 
 # STEERING
-# Mirrored about x = xc: p side left, n side right. X sources at the bottom,
-# cascodes, sinks, the S common-mode loop, then the switches at the top, next
-# to the VG lines. Clock drivers, dump capacitor and XR1 on the left.
+# About the axis x = xc. X sources at the bottom over their degeneration
+# resistors, cascodes, sinks, the S common-mode loop, then the switches at the
+# top, next to the VG lines. Clock drivers, dump capacitor and XR1 on the left.
+# The sources at X and the main sinks are common-centroid across both sides,
+# the cascodes and the S loop are mirrored, p side left.
 set S(st_XM1) {p 28 0.75 2}
-set S(st_XM3) {p 8 0.13 2}
-set S(st_XM4) {p 90 0.75 6}
-set S(st_XM6) {p 20 0.13 2}
-set S(st_XM9) {n 240 4 16}
-set S(st_XM10) {n 240 4 16}
+set S(st_XM1t) {p 28 0.75 2}
+set S(st_XM3) {p 16 0.13 4}
+set S(st_XM4) {p 84 0.75 6}
+set S(st_XM6) {p 40 0.13 4}
+set S(st_XM9) {n 120 4 8}
 set S(st_XM11) {p 28 0.75 2}
 set S(st_XM12) {p 28 0.75 2}
 set S(st_XM13) {p 20 0.25 2}
@@ -578,39 +585,76 @@ set S(st_XM58) {n 5 0.5 1}
 set S(st_XM59) {n 5 0.5 1}
 set S(XMkp) {n 0.15 20 1 {topc 0}}
 set S(XMkn) {n 0.15 20 1 {topc 0}}
-set S(Rcg) {2 37.5}
+set S(Rcg) {2 51}
+set S(Rsrc) {4 8}
+set S(Rref) {1.33 8}
 set S(Cdump) 28
 foreach {m w} {30 1 32 2 34 0.5 36 0.5 38 0.5 40 0.5 42 4 43 4 46 2 47 2 50 4} {set S(st_XM$m) [list n $w 0.13 1]}
 foreach {m w} {31 2 33 4 35 1 37 1 39 1 41 1 44 4 45 4} {set S(st_XM$m) [list p $w 0.13 1]}
 foreach m {48 49 51} {set S(st_XM$m) {p 8 0.13 2}}
 foreach m {34 35 36 37 38 39 40 41} {lset S(st_XM$m) 2 0.25}
 
+# Units of the sources at X from the axis outwards, the same on both sides (A on
+# xp, B on xn). Left to right the row reads BAABBAABBA, the reference and the
+# S-pair tails, then ABBAABBAAB, so both sources have their centroid on the axis.
+set order {A B B A A B B A A B}
+
 proc steer {xc y0} {
-    # X sources in ten units a side, their reference and the tail sources of the S loop
-    set ya [expr {$y0 + 3.0}]
-    set devices [list [list st_XM11 [expr {$xc - 5.0}] vdd ta ibx l] [list st_XM1 $xc vdd ibx ibx r] \
-        [list st_XM12 [expr {$xc + 5.0}] vdd tb ibx r]]
-    foreach {side s} {A -1 B 1} {
-        foreach k {0 1 2 3 4 5 6 7 8 9} u {A B C D E F G H I J} {
-            set inst st_XM[expr {$s < 0 ? 4 : 5}]$u
+    # X sources, their reference and the tail sources of the S loop
+    set ya [expr {$y0 + 16.0}]
+    set devices [list [list st_XM11 [expr {$xc - 7.5}] vdd ta ibt l] [list st_XM1 [expr {$xc - 2.5}] s1 ibx ibx l] \
+        [list st_XM1t [expr {$xc + 2.5}] vdd ibt ibt r] [list st_XM12 [expr {$xc + 7.5}] vdd tb ibt r]]
+    set levels {vdd 1.0 ta 1.8 tb 1.8 ibx 1.8 ibt 1.8 xp 2.6 xn 3.4 s1 4.2}
+    array set count {4 0 5 0}
+    set units {}
+    foreach s {-1 1} {
+        set k 0
+        foreach unit $::order {
+            set m [expr {$unit eq "A" ? 4 : 5}]
+            set u [lindex {A B C D E F G H I J} $count($m)]
+            incr count($m)
+            set inst st_XM$m$u
+            set source s$m[string tolower $u]
             alike st_XM4 $inst
-            lappend devices [list $inst [expr {$xc + $s * (11.39 + $k * 8.28)}] vdd [expr {$s < 0 ? "xp" : "xn"}] ibx \
+            lappend devices [list $inst [expr {$xc + $s * (13.89 + $k * 8.28)}] $source [expr {$m == 4 ? "xp" : "xn"}] ibx \
                 [expr {$s < 0 ? "l" : "r"}]]
+            lappend units $inst $source
+            lappend levels $source 4.2
+            incr k
         }
     }
-    set g [row $ya {vdd 1.0 xp 1.8 xn 1.8 ta 2.6 tb 2.6 ibx 1.8} {ibx 0} $devices]
+    set g [row $ya $levels {ibx 0 ibt 0.8} $devices]
     tap n vdd [expr {$xc - 94.0}] [expr {$xc + 94.0}] [expr {$ya - 1.0}] \
-        [list [expr {$xc - 93.6}] [expr {$xc - 3.0}] [expr {$xc + 2.5}] [expr {$xc + 93.6}]]
+        [list [expr {$xc - 93.6}] [expr {$xc - 5.0}] [expr {$xc + 5.0}] [expr {$xc + 93.6}]]
     set gibx $g
 
+    # degeneration resistors under their units, a dummy at each end
+    set yr [expr {$ya - 13.7}]
+    foreach {inst source} $units {
+        set r Rsrc.[string range $inst 4 end]
+        leg $r [dict get $::dev($inst) x] $yr
+        end $r top $source [expr {$ya - 4.2}]
+        end $r bot vdd [expr {$yr - 1.0}]
+    }
+    leg Rref.1 [dict get $::dev(st_XM1) x] $yr
+    end Rref.1 top s1 [expr {$ya - 4.2}]
+    end Rref.1 bot vdd [expr {$yr - 1.0}]
+    foreach s {-1 1} {
+        set r Rsrc.d[expr {$s < 0 ? 0 : 1}]
+        leg $r [expr {$xc + $s * (13.89 + 10 * 8.28)}] $yr
+        set d $::dev($r)
+        vwire m2 [dict get $d x] [dict get $d lo] [dict get $d hi]
+        end $r bot vdd [expr {$yr - 1.0}]
+    }
+
     # cascodes in four units a side, and the cascode gate
-    set yb [expr {$g + 4.6}]
-    set devices [list [list st_XM3 [expr {$xc + 2.0}] ibcg r ibcg r]]
+    set yb [expr {$g + 5.4}]
+    set devices [list [list st_XM3 [expr {$xc + 2.0}] r ibcg ibcg r]]
     foreach s {-1 1} {
         foreach k {0 1 2 3} u {A B C D} {
             set inst st_XM[expr {$s < 0 ? 6 : 7}]$u
             alike st_XM6 $inst
-            lappend devices [list $inst [expr {$xc + $s * (48.0 + ($k - 1.5) * 2.8)}] \
+            lappend devices [list $inst [expr {$xc + $s * (48.0 + ($k - 1.5) * 3.8)}] \
                 [expr {$s < 0 ? "xp" : "xn"}] [expr {$s < 0 ? "sp" : "sn"}] ibcg l]
         }
     }
@@ -619,17 +663,22 @@ proc steer {xc y0} {
         [list [expr {$xc - 93.6}] [expr {$xc - 10.0}] [expr {$xc + 10.0}] [expr {$xc + 93.6}]]
     rect nwell [expr {$xc - 95.0}] [expr {$ya - 1.6}] [expr {$xc + 95.0}] [expr {$g + 0.5}]
     foreach s {-1 1} {
-        link [expr {$s < 0 ? "xp" : "xn"}] [expr {$xc + $s * 41.0}] [expr {$ya - 1.8}] [expr {$yb - 1.8}]
-        link [expr {$s < 0 ? "xp" : "xn"}] [expr {$xc + $s * 55.0}] [expr {$ya - 1.8}] [expr {$yb - 1.8}]
+        set y [expr {$ya - ($s < 0 ? 2.6 : 3.4)}]
+        link [expr {$s < 0 ? "xp" : "xn"}] [expr {$xc + $s * 41.0}] $y [expr {$yb - 1.8}]
+        link [expr {$s < 0 ? "xp" : "xn"}] [expr {$xc + $s * 55.0}] $y [expr {$yb - 1.8}]
     }
     link ibx [expr {$xc - 1.0}] [expr {$ya - 1.8}] $gibx
+    link ibt [expr {$xc + 1.0}] [expr {$ya - 1.8}] [expr {$gibx + 0.8}]
     link ibcg [expr {$xc + 1.0}] [expr {$yb - 2.6}] $g
     set gibcg $g
 
-    # sinks at S and the loop's diodes and mirrors
+    # sinks at S in halves, ABBA about the axis (A is XM9 on sp, B is XM10 on
+    # sn), and the loop's diodes and mirrors between the inner halves
     set yc [expr {$g + 6.0}]
-    set g [row $yc {vss 1.0 sp 1.8 sn 1.8 da 1.8 pa 1.8 ibs 1.8 pb 1.8 nb 1.8 scmo 1.8} {ibs 0 scmo 0.8 da 1.6 nb 2.4} [list \
-        [list st_XM9 [expr {$xc - 56.54}] vss sp ibs r] \
+    alike st_XM9 st_XM9A st_XM9B st_XM10A st_XM10B
+    set g [row $yc {vss 1.0 sp 2.6 sn 3.4 da 1.8 pa 1.8 ibs 1.8 pb 1.8 nb 1.8 scmo 1.8} {ibs 0 scmo 0.8 da 1.6 nb 2.4} [list \
+        [list st_XM9A [expr {$xc - 75.28}] vss sp ibs l] \
+        [list st_XM10A [expr {$xc - 39.04}] vss sn ibs r] \
         [list st_XM19 [expr {$xc - 18.0}] vss sp scmo r] \
         [list st_XM17 [expr {$xc - 12.5}] vss da da l] \
         [list st_XM52 [expr {$xc - 7.5}] vss pa scmo l] \
@@ -638,11 +687,12 @@ proc steer {xc y0} {
         [list st_XM58 [expr {$xc + 7.5}] vss nb nb l] \
         [list st_XM18 [expr {$xc + 12.5}] vss scmo scmo l] \
         [list st_XM20 [expr {$xc + 18.0}] vss sn scmo l] \
-        [list st_XM10 [expr {$xc + 56.54}] vss sn ibs l]]]
-    tap p vss [expr {$xc - 93.5}] [expr {$xc + 93.5}] [expr {$yc - 1.0}] \
-        [list [expr {$xc - 93.1}] [expr {$xc - 20.0}] [expr {$xc + 20.0}] [expr {$xc + 93.1}]]
+        [list st_XM10B [expr {$xc + 39.04}] vss sn ibs l] \
+        [list st_XM9B [expr {$xc + 75.28}] vss sp ibs r]]]
+    tap p vss [expr {$xc - 94.5}] [expr {$xc + 94.5}] [expr {$yc - 1.0}] \
+        [list [expr {$xc - 94.1}] [expr {$xc - 20.0}] [expr {$xc + 20.0}] [expr {$xc + 94.1}]]
     foreach s {-1 1} {
-        link [expr {$s < 0 ? "sp" : "sn"}] [expr {$xc + $s * 36.0}] [expr {$yb - 2.6}] [expr {$yc - 1.8}]
+        link [expr {$s < 0 ? "sp" : "sn"}] [expr {$xc + $s * 36.0}] [expr {$yb - 2.6}] [expr {$yc - ($s < 0 ? 2.6 : 3.4)}]
     }
 
     # S common-mode pairs and the slow path mirrors
@@ -659,8 +709,8 @@ proc steer {xc y0} {
     tap n vdd [expr {$xc - 25.0}] [expr {$xc + 25.0}] [expr {$yd - 1.0}] \
         [list [expr {$xc - 24.7}] [expr {$xc - 10.5}] [expr {$xc + 10.5}] [expr {$xc + 24.7}]]
     rect nwell [expr {$xc - 26.0}] [expr {$yd - 1.6}] [expr {$xc + 26.0}] [expr {$gd + 1.3}]
-    link ta [expr {$xc - 24.0}] [expr {$ya - 2.6}] [expr {$yd - 1.8}]
-    link tb [expr {$xc + 24.0}] [expr {$ya - 2.6}] [expr {$yd - 1.8}]
+    link ta [expr {$xc - 24.0}] [expr {$ya - 1.8}] [expr {$yd - 1.8}]
+    link tb [expr {$xc + 24.0}] [expr {$ya - 1.8}] [expr {$yd - 1.8}]
     link da [expr {$xc - 11.2}] [expr {$yc - 1.8}] [expr {$g + 1.6}] [expr {$yd - 2.6}]
     link pa [expr {$xc - 6.2}] [expr {$yc - 1.8}] [expr {$yd - 1.8}] $gd
     link ibs [expr {$xc - 1.2}] [expr {$yc - 1.8}] $g [expr {$yd - 1.8}]
@@ -669,7 +719,7 @@ proc steer {xc y0} {
     link scmo [expr {$xc + 13.8}] [expr {$yc - 1.8}] [expr {$g + 0.8}] [expr {$yd - 3.4}]
 
     # switches and keepers
-    set ye [expr {$gd + 0.8 + 6.0}]
+    set ye [expr {$gd + 0.8 + 7.6}]
     set g [row $ye {vss 1.0 sp 1.8 sn 1.8 dump 2.6 vgp 3.4 vgn 3.4} {trk 0 hld 0.8 vdd 1.6} [list \
         [list st_XM25 [expr {$xc - 45.0}] dump sp vdd l] \
         [list XMkp [expr {$xc - 22.0}] sp vgp vdd l] \
@@ -682,12 +732,12 @@ proc steer {xc y0} {
     tap p vss [expr {$xc - 57.0}] [expr {$xc + 57.0}] [expr {$ye - 1.0}] \
         [list [expr {$xc - 56.6}] [expr {$xc - 33.6}] [expr {$xc + 33.6}] [expr {$xc + 56.6}]]
     foreach s {-1 1} {
-        link [expr {$s < 0 ? "sp" : "sn"}] [expr {$xc + $s * 30.0}] [expr {$yc - 1.8}] [expr {$ye - 1.8}]
+        link [expr {$s < 0 ? "sp" : "sn"}] [expr {$xc + $s * 30.0}] [expr {$yc - ($s < 0 ? 2.6 : 3.4)}] [expr {$ye - 1.8}]
     }
 
     # clock drivers: inverter chain, NAND for hld, NOR and inverter for trk
     set xd [expr {$xc - 132.0}]
-    set yn [expr {$y0 + 7.0}]
+    set yn [expr {$ya + 4.0}]
     set n {}
     set p {}
     foreach {mn mp in out} {30 31 clk ck1 32 33 ck1 ck2 34 35 ck2 dl1 36 37 dl1 dl2 38 39 dl2 dl3 40 41 dl3 ckd} {
@@ -741,14 +791,16 @@ proc steer {xc y0} {
     # supplies: Metal4 spines beside the rows and at the left edge
     set left [expr {$xc - 80.0}]
     set edge [expr {$xd - 5.0}]
-    link vdd $left [expr {$ya - 1.0}] [expr {$yb - 1.0}] [expr {$yd - 1.0}] $yv [expr {$g + 1.6}]
+    link vdd $left [expr {$yr - 1.0}] [expr {$ya - 1.0}] [expr {$yb - 1.0}] [expr {$yd - 1.0}] $yv [expr {$g + 1.6}]
+    link vdd [expr {$xc + 80.0}] [expr {$yr - 1.0}] [expr {$ya - 1.0}]
     link vss [expr {$left - 1.0}] [expr {$yc - 1.0}] [expr {$ye - 1.0}]
     link vdd $edge [expr {$ya - 1.0}] [expr {$yp - 1.0}]
     link vss [expr {$edge - 1.0}] [expr {$yn - 1.0}] [expr {$ye - 1.0}]
     # ports
-    pin xp m3 [expr {$xc - 60.0}] [expr {$ya - 1.8}]
-    pin xn m3 [expr {$xc + 60.0}] [expr {$ya - 1.8}]
+    pin xp m3 [expr {$xc - 60.0}] [expr {$ya - 2.6}]
+    pin xn m3 [expr {$xc + 60.0}] [expr {$ya - 3.4}]
     pin ibx m3 [expr {$xc + 20.0}] $gibx
+    pin ibt m3 [expr {$xc + 6.0}] [expr {$gibx + 0.8}]
     pin ibcg m3 [expr {$xc + 20.0}] $gibcg
     pin vscm m3 $xc [expr {$gd + 0.8}]
     pin ssp m3 [expr {[lindex [dict get $::dev(st_XM13) xs] 0] - 0.55}] $gd
@@ -756,7 +808,7 @@ proc steer {xc y0} {
     pin sp m3 [expr {$xc - 8.0}] [expr {$ye - 1.8}]
     pin sn m3 [expr {$xc + 8.0}] [expr {$ye - 1.8}]
     pin clk m3 [expr {$xd - 1.4}] $gn
-    set ::ports(steer) [list xc $xc ya $ya yb $yb yc $yc yd $yd ye $ye gibx $gibx gibcg $gibcg ge $g gd $gd \
+    set ::ports(steer) [list xc $xc yr $yr ya $ya yb $yb yc $yc yd $yd ye $ye gibx $gibx gibcg $gibcg ge $g gd $gd \
         left $left edge $edge xd $xd]
 }
 
@@ -1044,30 +1096,31 @@ proc amp {x0 y0 ax yvg} {
 # FLOORPLAN
 # Steering at the bottom on the axis xc, the hold capacitors above it on the
 # same axis so that VG runs straight up from the switches, the op-amp to the
-# left of VG, the lead network and the divider capacitors to the right, and
-# the feedback divider across the top.
-set xc 162.0
+# left of VG, the lead network, the divider capacitors and the averaging legs to
+# the right, and the feedback divider with its switches across the top.
+set xc 164.0
 steer $xc 0
 set st $::ports(steer)
 set ye [dict get $st ye]
 set edge [dict get $st edge]
 
-set yh 96.0
-hold [expr {$xc - 32.3}] $yh
+set yh 110.0
+hold [expr {$xc - 2 * ($::S(Ch) + 3.8) - 1.7}] $yh
 set h $::ports(hold)
 set xmid [dict get $h xmid]
 set yvg [expr {$yh - 2.2}]
 link vgp [expr {$xmid - 1.5}] [expr {$ye - 3.4}] [expr {$yvg + 1.6}] [dict get [dict get $h top] p]
 link vgn [expr {$xmid + 1.5}] [expr {$ye - 3.4}] $yvg [dict get [dict get $h top] n]
 
-amp 2.0 $yh [expr {$xc - 80.0}] $yvg
+amp 2.0 $yh [expr {$xc - 82.0}] $yvg
 set a $::ports(amp)
 
-set yf 203.0
-divider [expr {$edge - 1.0}] $yf
+set yf 222.0
+mean [expr {$xc + 77.5}] [expr {$yf - 1.8}]
+divider 6.0 $yf $::ports(mean)
 set f $::ports(divider)
 array set track [dict get $f track]
-lead [expr {$xc + 33.0}] $yh [array get track]
+lead [expr {$xc + 39.0}] $yh [array get track]
 compensation [array get track]
 
 # SUPPLIES
@@ -1076,7 +1129,7 @@ link vss [expr {$edge - 1.0}] [expr {$ye - 1.0}] [expr {$track(fbn) - 0.8}]
 link vss [expr {[dict get $f xe] + 6.0}] [expr {[dict get $f yp] - 1.0}] [expr {$track(fbn) - 0.8}]
 landing Ch.0.0 t vss [expr {$track(fbn) - 0.8}]
 lassign [dict get $::ports(lead) vdd] x y
-link vdd [expr {$x + 1.0}] $y $track(vdd)
+link vdd $x $y [dict get $::ports(mean) vdd] $track(vdd)
 
 foreach y [list y2 y5 y6] {link vdd $edge [expr {[dict get $a $y] - 1.0}]}
 link vdd $edge [expr {[dict get $a yt] + 2.4}]
@@ -1084,7 +1137,7 @@ foreach y [list y3 y4] {link vss [expr {$edge - 1.0}] [expr {[dict get $a $y] - 
 link vss [expr {$edge - 1.0}] [expr {[dict get $::ports(amp_left) ba] - 2.4}] [expr {[dict get $::ports(amp_left) bb] - 4.8}]
 
 # PORTS
-pin vdd m4 $edge 10.0
+pin vdd m4 $edge [dict get $st ya]
 pin vss m4 [expr {$edge - 1.0}] 50.0
 foreach net {chp chn} {
     lassign [dict get $h $net] x y

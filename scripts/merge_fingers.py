@@ -115,6 +115,77 @@ def number(x):
     return f"{x:.6g}"
 
 
+def top_body(lines, top):
+    """Word lists of the element lines of subcircuit top."""
+    inside, body = False, []
+    for line in lines:
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt" and words[1].lower() == top:
+            inside = True
+        elif head == ".ends" and inside:
+            break
+        elif inside:
+            body.append(words)
+    return body
+
+
+def pattern(group, unknown):
+    """The key with its unknown nets as '?', and those nets by role (gate, bulk, drain or source)."""
+    model, gate, bulk, ends, length = group
+    loose = sorted(net for net in ends if net in unknown)
+    if len(loose) > 1:
+        raise MergeError(f"{model} gate {gate}: drain and source both on nets that the other netlist lacks")
+    wild = (model, "?" if gate in unknown else gate, "?" if bulk in unknown else bulk,
+            frozenset("?" if net in unknown else net for net in ends), length)
+    named = (gate if gate in unknown else "", bulk if bulk in unknown else "", loose[0] if loose else "")
+    return wild, named
+
+
+# Units that LVS cannot tell apart (the ten units of a source at X, each on a source
+# net of its own) leave those nets unnamed in the extracted netlist. Their fingers are
+# paired with the schematic devices of the same pattern and finger count, and the
+# unnamed nets take the schematic's names, so the folded devices land on the nets of
+# their fingers.
+def unnamed_nets(body, wanted):
+    """Schematic name of each unnamed extracted net that a MOS finger touches."""
+    present = {word.lower() for words in body for word in words[1:] if "=" not in word}
+    schematic = {net for group in wanted for net in (group[1], group[2], *group[3])}
+    fingers = defaultdict(int)
+    for words in body:
+        nodes, params = split_params(words[1:])
+        if words[0].lower().startswith("x") and nodes and nodes[-1] in MOS and len(nodes) == 5 and "l" in params:
+            fingers[key(nodes[-1], nodes[:4], value(params["l"]))] += 1
+    drawn_nets = {net for group in fingers for net in (group[1], group[2], *group[3])}
+    groups = defaultdict(lambda: ([], []))
+    for group in wanted:
+        if group not in fingers:
+            wild, named = pattern(group, schematic - present)
+            if any(named):
+                devices = wanted[group]
+                groups[wild][0].append((sum(device["ng"] for device in devices), named, devices[0]["name"]))
+    for group, count in fingers.items():
+        if group not in wanted:
+            wild, named = pattern(group, drawn_nets - schematic)
+            if any(named):
+                groups[wild][1].append((count, named, ""))
+    rename = {}
+    for schematic_side, drawn_side in groups.values():
+        if len(schematic_side) != len(drawn_side):
+            continue
+        for (needed, names, device), (count, loose, _) in zip(sorted(schematic_side), sorted(drawn_side)):
+            if needed != count:
+                raise MergeError(f"{device} and its like: {needed} fingers in the schematic, {count} drawn on an "
+                                 f"unnamed net")
+            for extracted_net, schematic_net in zip(loose, names):
+                if extracted_net and rename.setdefault(extracted_net, schematic_net) != schematic_net:
+                    raise MergeError(f"unnamed net {extracted_net} would be both {rename[extracted_net]} and "
+                                     f"{schematic_net}")
+    if len(set(rename.values())) != len(rename):
+        raise MergeError("two unnamed nets would take one schematic name")
+    return rename
+
+
 # Magic writes every finger as a device of its own, which makes a whole-channel transient
 # four to five times slower, and the kit draws one mismatch sample for each instance.
 # The fingers of each key go back to the schematic devices of that key, with the
@@ -124,13 +195,18 @@ def merge(extracted, cells, top):
     wanted = defaultdict(list)
     for device in schematic_devices(cells, top):
         wanted[key(device["model"], device["nets"], device["l"])].append(device)
+    lines = logical_lines(extracted)
+    rename = unnamed_nets(top_body(lines, top), wanted)
 
     drawn = defaultdict(list)
     out = []
     inside = False
-    for line in logical_lines(extracted):
+    for line in lines:
         words = line.split()
         head = words[0].lower()
+        if inside and any(word.lower() in rename for word in words[1:]):
+            words = [rename.get(word.lower(), word) if "=" not in word else word for word in words]
+            line = " ".join(words)
         if head == ".subckt" and words[1].lower() == top:
             inside = True
         elif head == ".ends" and inside:

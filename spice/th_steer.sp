@@ -73,8 +73,12 @@ XM7C sn ibcg xn vdd sg13_lv_pmos w=40u l=0.13u ng=4 as=10.6p ad=7.6p ps=62.12u p
 XM7D sn ibcg xn vdd sg13_lv_pmos w=40u l=0.13u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; matched to XM6A
 
 * MAIN SINKS AT S
-XM9 sp ibs vss vss sg13_lv_nmos w=240u l=4u ng=16 as=50.1p ad=45.6p ps=276.7u pd=246.1u ; 0.3 mA, 960 um2 for offset, its gate is the integrator's capacitor
-XM10 sn ibs vss vss sg13_lv_nmos w=240u l=4u ng=16 as=50.1p ad=45.6p ps=276.7u pd=246.1u ; matched to XM9
+* Each sink is two halves, drawn ABBA about the axis with the other side's, so both
+* sides share one centroid. The halves also take two length draws a side.
+XM9A sp ibs vss vss sg13_lv_nmos w=120u l=4u ng=8 as=27.3p ad=22.8p ps=153.6u pd=123u ; half of 0.3 mA, 960 um2 a side for offset, its gate is the integrator's capacitor
+XM9B sp ibs vss vss sg13_lv_nmos w=120u l=4u ng=8 as=27.3p ad=22.8p ps=153.6u pd=123u ; as XM9A
+XM10A sn ibs vss vss sg13_lv_nmos w=120u l=4u ng=8 as=27.3p ad=22.8p ps=153.6u pd=123u ; matched to XM9A
+XM10B sn ibs vss vss sg13_lv_nmos w=120u l=4u ng=8 as=27.3p ad=22.8p ps=153.6u pd=123u ; matched to XM9A
 
 * S COMMON-MODE LOOP
 * Two PMOS pairs compare each S with vscm. The vscm halves feed the diode that

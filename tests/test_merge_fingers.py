@@ -14,8 +14,15 @@ CASES = ROOT / "tests/cases"
 EXTRACTED = (CASES / "fingers_extracted.spice").read_text()
 
 
+UNNAMED = (CASES / "fingers_unnamed_extracted.spice").read_text()
+
+
 def cells():
     return subcircuits([(CASES / "fingers_schematic.sp").read_text()])
+
+
+def unnamed_cells():
+    return subcircuits([(CASES / "fingers_unnamed_schematic.sp").read_text()])
 
 
 def devices(text):
@@ -78,6 +85,37 @@ class MergeFingers(unittest.TestCase):
         shorted = subcircuits([(CASES / "fingers_shorted_schematic.sp").read_text()])
         with self.assertRaisesRegex(MergeError, r"xcap has drain and source on one net \(tail\)"):
             merge(EXTRACTED, shorted, "cell")
+
+    def test_unnamed_nets_of_like_units_take_the_schematic_names(self):
+        text = merge(UNNAMED, unnamed_cells(), "cell")
+        found = devices(text)
+        self.assertEqual(sorted(found), ["xma", "xmb"])
+        self.assertEqual(found["xma"][0], ["out", "bias", "sa", "vdd"])
+        self.assertEqual(found["xmb"][0], ["out", "bias", "sb", "vdd"])
+        # both fingers of xma, one of them drawn the other way round
+        self.assertAlmostEqual(float(found["xma"][1]["ad"]), 0.8e-12, delta=1e-18)
+        self.assertAlmostEqual(float(found["xma"][1]["as"]), 1.2e-12, delta=1e-18)
+        self.assertAlmostEqual(float(found["xmb"][1]["ad"]), 1.0e-12, delta=1e-18)
+        self.assertIn("X5 vdd sa vdd rppd l=2u w=1u", text)
+        self.assertIn("X6 vdd sb vdd rppd l=2u w=1u", text)
+        self.assertIn("C0 sa out 1f", text)
+        self.assertNotIn("net_", text)
+
+    def test_unnamed_net_with_a_finger_too_many_fails(self):
+        text = UNNAMED.replace("X6 vdd", "X7 out bias net_30_20 vdd sg13_lv_pmos ad=0.5p pd=1u as=0.7p ps=2u w=2u l=1u\nX6 vdd")
+        with self.assertRaisesRegex(MergeError, "2 fingers in the schematic, 3 drawn on an unnamed net"):
+            merge(text, unnamed_cells(), "cell")
+
+    def test_unit_drawn_on_a_third_unnamed_net_fails(self):
+        text = UNNAMED.replace("X6 vdd", "X7 out bias net_50_20 vdd sg13_lv_pmos ad=0.5p pd=1u as=0.7p ps=2u w=2u l=1u\n"
+                               "X8 out bias net_50_20 vdd sg13_lv_pmos ad=0.5p pd=1u as=0.7p ps=2u w=2u l=1u\nX6 vdd")
+        with self.assertRaisesRegex(MergeError, "xma and its like: 2 fingers in the schematic, 0 drawn"):
+            merge(text, unnamed_cells(), "cell")
+
+    def test_drain_and_source_both_unnamed_fails(self):
+        text = UNNAMED.replace("X1 out bias net_10_20", "X1 net_90_20 bias net_10_20")
+        with self.assertRaisesRegex(MergeError, "drain and source both on nets"):
+            merge(text, unnamed_cells(), "cell")
 
     def test_garbled_size_fails(self):
         text = EXTRACTED.replace("w=2u", "w=twou", 1)

@@ -220,7 +220,8 @@ class Groups(unittest.TestCase):
     def test_names_of_both_netlists(self):
         pairs = [
             ("n.xdut.xopen.xcore.xsteer_xm4a.nsg13_lv_pmos", "n.xdut.xopen.xcore.xsteer.xm4a.nsg13_lv_pmos", "x_sources"),
-            ("n.xdut.xopen.xcore.xsteer_xm10.nsg13_lv_nmos", "n.xdut.xopen.xcore.xsteer.xm10.nsg13_lv_nmos", "main_sinks"),
+            ("n.xdut.xopen.xcore.xsteer_xm10a.nsg13_lv_nmos", "n.xdut.xopen.xcore.xsteer.xm10a.nsg13_lv_nmos", "main_sinks"),
+            ("n.xdut.xopen.xcore.xsteer_xm9b.nsg13_lv_nmos", "n.xdut.xopen.xcore.xsteer.xm9b.nsg13_lv_nmos", "main_sinks"),
             ("n.xdut.xopen.xcore.xsteer_xm19.nsg13_lv_nmos", "n.xdut.xopen.xcore.xsteer.xm19.nsg13_lv_nmos",
              "s_common_mode_sinks"),
             ("n.xdut.xopen.xcore.xsteer_xm1.nsg13_lv_pmos", "n.xdut.xopen.xcore.xsteer.xm1.nsg13_lv_pmos", "steering_bias"),

@@ -135,14 +135,33 @@ These are the fixes for the cases C1 to C6 and D7 of the review table and for th
 
 ## Drawn core
 
-`layout/th_core.tcl` draws th_core in Magic with the kit's device generators, in 254 x 260 um (66145 um2, from `signoff run signoff/th_core.toml`). The steering block sits at the bottom, mirrored about the axis of the hold capacitors, so VG runs straight up from the switches. The hold capacitors are four 11.5 um cap_cmim units a side in a common-centroid block (columns ABBA and BAAB) inside a ring of dummies. The op-amp sits left of the VG lines with its input pair in its own well, ABBA, and its loads and output NMOS interdigitated. The feedback divider runs across the top as 8 um rppd legs in series segments, interleaved so that each side's upper and lower legs share a centroid, with a dummy at each end, and the lead network sits right of the hold capacitors in the same style.
+`layout/th_core.tcl` draws th_core in Magic with the kit's device generators, in 259.8 x 264.7 um (68771 um2, from `signoff run signoff/th_core.toml`). The steering block sits at the bottom on the axis of the hold capacitors, so VG runs straight up from the switches. Its sources at X stand in one row over a row of their degeneration resistors, with the reference XM1, its resistor XRs1, the tail diode XM1t and the S-pair tails XM11 and XM12 on the axis. The hold capacitors are four 13.9 um cap_cmim units a side in a common-centroid block inside a ring of dummies. The op-amp sits left of the VG lines with its input pair in its own well, ABBA, and its loads and output NMOS interdigitated. The feedback divider runs across the top as 11.3 um rppd legs in series segments, with its gate switches and the tap compensation capacitors of th_shift (XC3, XC4) at its right end. The lead network, the divider capacitors and the averaging legs of the mean network are placed right of the hold capacitors.
 
-- **Tap wiring of the feedback divider.** The first extracted run missed settling at slow_hot (0.513 mV against 0.5, where the schematic gives 0.031 mV). Runs with groups of wiring capacitors taken out put most of it on the two taps of the feedback th_shift, about 50 fF each, which the divider's own capacitors (236 fF, sized for the gate load of the tap) do not cover, so the divider lagged. A capacitor from fbp to mfbp across each tap's gate switch restores it. At slow_hot 90 fF gave 0.087 mV, 70 fF 0.40 mV and 125 fF 0.74 mV. XCcp and XCcn of th_core are 7.5 um cap_cmim (85 fF), and the extracted settling error is now 0.039 to 0.176 mV over the corners. Enlarging the capacitors inside th_shift instead would also have changed the input divider, which is not drawn, and it made slow_hot worse (0.58 mV at 14 um).
+The matched groups of the steering block, the hold capacitors and the resistor networks are drawn in these orders:
+
+| Devices | Order, left to right | Centroid |
+|---|---|---|
+| sources at X, XM4A to XM4J (A, xp) and XM5A to XM5J (B, xn), 84/0.75 um each | BAABBAABBA, then XM11, XM1, XM1t, XM12, then ABBAABBAAB | both on the axis |
+| their degeneration resistors XR4 and XR5 (4/8 um rppd) | each under its own unit, a dummy at each end | both on the axis |
+| main sinks at S, XM9A and XM9B (A, sp), XM10A and XM10B (B, sn), 120/4 um each | ABBA, with the S-loop diodes and mirrors between the inner halves | both on the axis |
+| hold capacitors XC1A to XC1D (A) and XC2A to XC2D (B) | columns ABBA and BAAB, four rows, inside the dummy ring | shared |
+| feedback divider legs | D R1 R3 R2 R4 R2 R4 R1 R3 R1 R3 R2 R4 R2 R4 R1 R3 D | the upper and lower legs of each side share one |
+| lead legs | D R1 R3 R2 R4 R2 R4 R1 R3 D | the upper and lower legs of each side share one |
+
+The previous drawing kept each source at X on its own side of the axis, so the two centroids were about 100 um apart and a gradient across the core became offset. The interleaved row puts both centroids on the axis. A common centroid for the main sinks needs two parts a side, so the schematic splits them too (XM9A, XM9B, XM10A, XM10B in `spice/th_steer.sp`), which also gives each side two length draws. The cascodes, the CMFB sinks XM19 and XM20 and the rest of the S loop stay mirrored about the axis, p side left, with the CMFB sinks 36 um apart.
+
+`make layout` writes `build/layout/th_core.gds`, and `make extract` folds Magic's netlist of it into one device for each schematic device (`scripts/merge_fingers.py`), which both configurations simulate. `signoff run signoff/th_core.toml` checks DRC, LVS and the extracted netlist, and runs the op-amp's loop in hold on th_core alone with its real loads. It gave SIGNOFF PASS, with pm_amp of 64.2 (typical), 70.3 (slow_hot), 64.3 (slow_cold) and 57.6 degrees (fast_cold) against 55. The same bench on the schematic core (`signoff sim signoff/th_core.toml stability --schematic` at each corner) gives 71.4, 78.6, 70.6 and 63.4 degrees. On the tree before the redesign the same two runs gave 66.6 against 74.5 degrees at typical and 60.5 against 67.3 at fast_cold. The drawing costs 7.2 and 5.7 degrees now against 7.8 and 6.8 then, so the lower margin comes from the schematic and not from the wiring. On the whole channel at slow_hot (`signoff sim signoff/banhold.toml settling stability --corner slow_hot`, extracted core) the settling error is 0.015 mV with a tail time constant of 1.19 ns, pm_track is 65.9 degrees at 101.5 MHz and pm_amp 70.3 degrees. The picture is made from the built GDS by `scripts/layout_png.py` (`make layout-png`).
+
+- **Tap wiring of the feedback divider.** The first extracted run missed settling at slow_hot (0.513 mV against 0.5, where the schematic gives 0.031 mV). Runs with groups of wiring capacitors taken out put most of it on the two taps of the feedback th_shift, about 50 fF each, which the divider's own capacitors (236 fF, sized for the gate load of the tap) do not cover, so the divider lagged. A capacitor from fbp to mfbp across each tap's gate switch restores it. At slow_hot 90 fF gave 0.087 mV, 70 fF 0.40 mV and 125 fF 0.74 mV. They were first drawn as XCcp and XCcn of th_core (7.5 um cap_cmim, 85 fF), which brought the extracted settling error to 0.039 to 0.176 mV over the corners. Enlarging the divider capacitors inside th_shift instead made slow_hot worse (0.58 mV at 14 um). Both th_shift copies now carry the 85 fF themselves as XC3 and XC4, and the drawn core places them under the switches of its divider.
 - **Fingers extracted one by one.** Magic writes every finger as a device of its own, 674 PSP instances against 116 in the schematic, and the kit draws one mismatch sample for each instance. A tone run at typical on that netlist had not finished after 9.5 minutes, against 2.7 minutes on the schematic, and its mismatch would not have been the schematic's. `scripts/merge_fingers.py` folds the parallel fingers back into the schematic's devices with the drawn widths and junction areas, and keeps every capacitor. Both configurations simulate that netlist (`make extract`), and `signoff run signoff/th_core.toml` checks it against the schematic.
+- **Unnamed source nets.** With a degeneration resistor under each unit, every unit at X has a source net of its own. LVS cannot tell the ten units of a side apart, so the extracted netlist leaves those twenty nets unnamed, and `make extract` stopped with "xsteer_xm4a and its like: 6 fingers in the schematic, 0 drawn". Labels on the drawn nets cannot help, because signoff matches netlists without names. `scripts/merge_fingers.py` now pairs the fingers on unnamed nets with the schematic devices of the same pattern and finger count and gives those nets the schematic's names (xsteer_s4a and so on), so each folded unit and its resistor meet on one net. It stops when the finger counts differ, when a net would take two names, or when drain and source are both unnamed.
+- **Tie stitch on a switch finger.** The gate switches of th_shift grew from two fingers to four. The default stitch at the right end of the n-well tie under them then landed on the last source stripe of XM4, and lvs found vdd shorted to mfbn. The stitches now sit between the devices.
+- **Supply port off its spine.** The resistor row lifted the steering rows by 13 um, and the vdd label at the left edge was left below the end of the Metal4 spine. lvs then found part of the core's vdd (the steering block and the op-amp) in a net of its own. The label now sits on the spine at the height of the X row.
+- **Bus and link checks of the script.** The script's own overlap checks stopped it three times. The 51 um XR1 brought its vdd end within 0.5 um of the dump line, so the switch row moved up by 1.6 um. The S-pair tail links still landed on the old drain level of the X row, which is now xp's. The avgp link from the divider switches ran over a landing of the divider capacitors, which moved 2 um left.
 - **Coupling capacitors.** Even folded, the 702 coupling capacitors of the extracted core made each Newton iteration 1.8 times as costly as on the schematic with ngspice's default sparse solver (the first 800 ns of the tone bench at typical, 48 s against 29 s). With KLU the same run took 31 s in the same time steps and iterations, so every whole-channel transient deck sets it.
-- **Planted fault covered by the compensation.** The first circuit fault, both th_shift capacitors moved across the VDD leg in the schematic and the layout, took pm_track to 45.8 degrees at typical before the tap compensation capacitors existed. With them it reaches only 56.0 degrees at fast_cold, so the faults check of the sign-off run no longer sees it. It stays in as a listed miss. The lead capacitor across the VDD leg of th_lead (62.9 degrees) and the compensation capacitors landed on VDD (66.7 degrees) were not caught either. A slipped decimal point in the degeneration resistor of th_gm (1.4 um for 14 um) takes pm_track to 33.5 to 37.3 degrees and is the caught circuit fault.
+- **Planted fault covered by the compensation.** The first circuit fault, both th_shift capacitors moved across the VDD leg in the schematic and the layout, took pm_track to 45.8 degrees at typical before the tap compensation capacitors existed. With them in th_core it reached only 56.0 degrees at fast_cold, so the faults check of the sign-off run no longer saw it, and it stayed in as a listed miss. The lead capacitor across the VDD leg of th_lead (62.9 degrees) and the compensation capacitors landed on VDD (66.7 degrees) were not caught either. Because th_shift is shared, the patch now also changes the undrawn input copy. On the redesigned channel a copy with the patch applied and its core rebuilt gives pm_track of 52.4 (typical), 52.5 (slow_hot), 52.9 (slow_cold) and 51.3 degrees (fast_cold) in `signoff sim signoff/banhold.toml stability` (extracted core), against 65.9 degrees unpatched at slow_hot, so the faults check should now catch it. No sign-off run has judged it yet, and its row in `signoff/pending` stays until one does. A slipped decimal point in the degeneration resistor of th_gm (1.4 um for 14 um) takes pm_track to 33.5 to 37.3 degrees and is the caught circuit fault.
 - **Broken log lines in the command benches.** ngspice buffers its standard output and not its error stream, so with both sent to one file a gmin note could land in the middle of a printed figure. The headroom bench then lost a device's VDSAT. `run_deck` in `benches/measure.py` now reads the two streams apart for both command benches, and it also fails on a fatal line, a time step too small or the transient fallback.
-- **Whole-circuit runs over 3 minutes (open).** With the extracted core, the tone testbench takes 212 s at fast_cold and an offset sample 210 s at typical with two runs on the machine, against the 3-minute aim of R13. The schematic of the previous design took 162 s and 177 s with eight runs in parallel. The PSP instances that the review cases added (ten units for each source at X, four for each cascode) and the coupling capacitors both add to it, and we did not separate the two. The runs stay listed in `signoff/pending`.
+- **Whole-circuit runs over 3 minutes (open).** With the extracted core, the tone testbench takes 212 s at fast_cold and an offset sample 210 s at typical with two runs on the machine, against the 3-minute aim of R13. The schematic of the previous design took 162 s and 177 s with eight runs in parallel. The PSP instances that the review cases added (ten units for each source at X, four for each cascode) and the coupling capacitors both add to it, and we did not separate the two. The split main sinks add two more instances, and the run times have not been measured again. The runs stay listed in `signoff/pending`.
 
 ## Noise in track
 
