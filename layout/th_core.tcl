@@ -585,9 +585,9 @@ set S(st_XM58) {n 5 0.5 1}
 set S(st_XM59) {n 5 0.5 1}
 set S(XMkp) {n 0.15 20 1 {topc 0}}
 set S(XMkn) {n 0.15 20 1 {topc 0}}
-set S(Rcg) {2 51}
-set S(Rsrc) {4 8}
-set S(Rref) {1.33 8}
+set S(Rcg) {2 48}
+set S(Rsrc) {4 6.5}
+set S(Rref) {1.33 6.5}
 set S(Cdump) 28
 foreach {m w} {30 1 32 2 34 0.5 36 0.5 38 0.5 40 0.5 42 4 43 4 46 2 47 2 50 4} {set S(st_XM$m) [list n $w 0.13 1]}
 foreach {m w} {31 2 33 4 35 1 37 1 39 1 41 1 44 4 45 4} {set S(st_XM$m) [list p $w 0.13 1]}
