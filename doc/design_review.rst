@@ -199,15 +199,18 @@ had landed.
        devices. On the channel at typical their squares added to about 14 mV
        against an onoise_total of 0.87 mV, and the budget put 55 % of the
        estimate in the op-amp output stage.
-     - minor, stretch
+     - serious
      - The testbench also writes the noise1 densities and the expanded listing
        of the same run. Each device's density is integrated in power, the
        entries must add up to onoise_spectrum within 1 % at every frequency and
        in the integral, and the integral must agree with onoise_total within
        1 %. Devices are grouped by block, the extracted core's resistors by the
        nets at the ends of their chains of segments, and C_H is read from the
-       netlist. The sources at X carry 40 % of the power and the output stage
-       1.9 % (extracted, typical).
+       netlist. In the first cut the sources at X carried 40 % of the power and
+       the output stage 1.9 % (extracted, typical). The channel was then
+       redesigned against that budget in five recorded attempts, from 879 to
+       654 uV at typical; the budget by hand and the reason that 200 uV stays
+       out of reach within the power row are in the design notes.
      - ``tests/test_noise.py`` (two resistors and an rppd charging a cmim in
        ngspice, entries that do not add up, missing and garbled files), the
        project's row ``noise_corners`` and the design notes
@@ -230,6 +233,62 @@ had landed.
        comparator's noise from its preamplifier's .noise drawn at each strobe
        from a fixed seed), ``offset.offset_after_mv``, the logic bench's
        residual bound, and the planted fault ``cal_mean_rounding``
+   * - D3
+     - th_open estimated only X. The gate lines from the drawn core to the
+       schematic units (mfbp, mfbn, mffp, mffn), the input path (minp, minn)
+       and the input divider's taps carried no wiring, while the tap
+       compensation in th_core served the feedback divider alone.
+     - serious
+     - Routes from a floorplan at 0.15 fF/um: 50 fF on mfbp and mfbn, 40 fF
+       on mffp and mffn, 70 fF on minp and minn (the route and the tap wiring
+       of the drawn copy). The 85 fF compensation is now part of th_shift
+       (XC3, XC4, on the taps beside XC1), so both copies carry it, and the
+       halved divider legs make
+       settling nearly independent of the tap load (0.010 to 0.028 mV at
+       slow_hot for 0 to 100 fF more on each feedback tap, schematic).
+     - ``settling.error_mv`` and ``stability.pm_track_deg`` at every corner on
+       the extracted core, and ``tests/test_replicas.py`` for the decks that
+       rebuild th_open
+   * - D4
+     - At ff, 1.08 V, 105 C with bcs passives a 0.5 Vpp tone at 19.06 MHz drove
+       the G_mff pairs out of saturation at its peak (about -5 mV), where the
+       DC headroom row read 9.7 mV.
+     - minor
+     - The equal-leg lead puts the G_mff gates at 0.75 VDD with G_min's. The
+       headroom that gave was shared with the degenerated sources at X, and X
+       was set so that the pairs keep 25.7 and 26.2 mV near Nyquist at that
+       crossing (schematic).
+     - ``make crossings`` with ``benches/tone_nyquist.sp`` and its headroom
+       figures at every crossing (``doc/crossings.md``), and the tone bench's
+       ``gmin_headroom_mv`` and ``gmff_headroom_mv`` at every corner
+   * - D5
+     - Comments that the sizes contradict: th_amp's CMFB diode and its
+       correction sources carry different currents in one size, XRcb drops
+       more than 0.18 V, the first stage's differential load is its 30 kohm
+       sense resistors, th_steer's reference diode has far more VDS than the
+       sources, th_core's two dividers no longer have the same tap response,
+       and the keeper leak in hold was argued from the wrong current.
+     - minor
+     - Each comment rewritten from an operating point at the four corners
+       (XMcmdiode 23 to 46 uA against 49 to 64 uA in XMcmoutp, XRcb 0.20 to
+       0.24 V, the diode's VDS 0.18 to 0.38 V above the sources'). The keeper
+       leak comes from the hold error current through the dump switches,
+       which holds S 0.6 to 2.1 mV from VG at full scale, so each keeper
+       leaks about 2 nA and the held output droops 24 uV in a hold phase
+       (schematic, typical).
+     - Reading, against the runs named in the comments and the design notes
+   * - D6
+     - The decimal-point fault rewrote its device's comment, the DAC fault
+       described a patch other than its own, and the tap-capacitor fault did
+       not say that it also moves the input copy of th_shift.
+     - minor
+     - The decimal-point fault changes the length alone (0.8 um for 8 um) and
+       leaves the comment as it was. The DAC fault states the width and
+       fingers that it draws. The tap-capacitor fault says that the shared
+       th_shift changes the undrawn input copy too. On the redesigned channel
+       it takes pm_track to 51.4 to 52.9 degrees, so the faults check now
+       catches it.
+     - The faults check of ``signoff run``; reading
    * - D7
      - The finger folding would count a device whose drain and source share a
        net twice, its junction area added to both. The mean network of

@@ -461,8 +461,8 @@ proc lead {x0 y0 track} {
 }
 
 # tap compensation of the feedback th_shift (XC3, XC4), under the divider
-# switches: top plates to fbp and fbn, bottom plates to the gate lines, which
-# come down from the switches on Metal4
+# switches: top plates to fbp and fbn, bottom plates to the taps, which come
+# down from the switches' tap buses on Metal4
 proc compensation {track} {
     array set t $track
     set d $::ports(divider)
@@ -471,14 +471,14 @@ proc compensation {track} {
     set xe [dict get $d xe]
     set ybp [expr {$yp - 16.4}]
     set ybn [expr {$yp - 14.8}]
-    link mfbp [expr {$xm + 3.1}] [expr {$yp - 1.8}] $ybp
-    link mfbn [expr {$xm + 15.1}] [expr {$yp - 1.8}] $ybn
+    link tapp [expr {$xm + 3.1}] [expr {$yp - 2.6}] $ybp
+    link tapn [expr {$xm + 15.1}] [expr {$yp - 2.6}] $ybn
     cap Ccmp.1 [expr {$xm + 3.0}] [expr {$yp - 23.0}] -2.0 -5.2 2.0 5.2
     cap Ccmp.2 [expr {$xm + 15.0}] [expr {$yp - 23.0}] -2.0 -5.2 2.0 5.2
     landing Ccmp.1 t fbp $t(fbp)
-    landing Ccmp.1 b mfbp $ybp
+    landing Ccmp.1 b tapp $ybp
     landing Ccmp.2 t fbn $t(fbn)
-    landing Ccmp.2 b mfbn $ybn
+    landing Ccmp.2 b tapn $ybn
 }
 
 # HOLD CAPACITORS

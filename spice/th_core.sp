@@ -26,7 +26,8 @@ Xsteer xp xn vgp vgn clk vscm sp sn ssp ssn ibx ibt ibcg vdd vss th_steer
 
 * FEEDBACK NETWORKS
 * The feedback divider is the input divider with its gate switches held closed. Both
-* copies carry the same tap compensation, sized for the gate side of the taps.
+* copies carry the same tap compensation, sized for the gate side of the taps and placed
+* on the taps themselves.
 Xshift fbp fbn mfbp mfbn vss vdd vss th_shift
 Xlead fbp fbn mffp mffn vdd vss th_lead
 

@@ -23,8 +23,8 @@ XR4C r4b r4c vss rppd w=11.3u l=32u b=0 ; matched to XR1C
 XR4D r4c vdd vss rppd w=11.3u l=32u b=0 ; matched to XR1D
 XC1 inp tapp cap_cmim w=12.5u l=12.5u ; 236 fF, equal to the load of the tap itself, so the divider stays flat to 1 GHz
 XC2 inn tapn cap_cmim w=12.5u l=12.5u ; matched to XC1
-XC3 inp outp cap_cmim w=7.5u l=7.5u ; 85 fF across leg and switch for the gate-side load of gates and route
-XC4 inn outn cap_cmim w=7.5u l=7.5u ; matched to XC3
+XC3 inp tapp cap_cmim w=7.5u l=7.5u ; 85 fF more for the gate-side load of gates and route, kept off the gate side so that open switches isolate the gates
+XC4 inn tapn cap_cmim w=7.5u l=7.5u ; matched to XC3
 
 * CALIBRATION CONTROL
 XM1 cal_b cal vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum inverter

@@ -1,11 +1,11 @@
 # Banhold
 
-Banhold is the track-and-hold at the front of a 10-bit, 40 MS/s pipelined ADC, on IHP SG13G2 sg13_lv devices, for 1.08 to 1.32 V and -40 to 105 C. It is a differential, closed-loop, current-mode track-and-hold. Three source-degenerated transconductors (G_min on the input, G_mfb on the output, G_mff on the output through a CR lead network) sum their currents at two low-impedance nodes X. PMOS cascodes carry the error current to S, where current-steering switches pass it to the virtual ground of a two-stage op-amp in track and to a shared dump node in hold. The hold capacitors are the op-amp's feedback capacitors. At power-up a SystemVerilog controller shorts the input, searches a 6-bit trim DAC twice with a StrongARM comparator (the second time with its inputs swapped) and applies the mean code.
+Banhold is the track-and-hold at the front of a 10-bit, 40 MS/s pipelined ADC, on IHP SG13G2 sg13_lv devices, for 1.08 to 1.32 V and -40 to 105 C. It is a differential, closed-loop, current-mode track-and-hold. Three source-degenerated transconductors (G_min on the input, G_mfb on the output, G_mff on the output through a CR lead network) sum their currents at two low-impedance nodes X. PMOS cascodes carry the error current to S, where current-steering switches pass it to the virtual ground of a two-stage op-amp in track and to a shared dump node in hold. The hold capacitors are the op-amp's feedback capacitors. At power-up a SystemVerilog controller shorts the input, searches the upper six bits of a 7-bit trim DAC twice with a StrongARM comparator (the second time with its inputs swapped) and applies c1 + c2 + 1 half steps, so an ideal DAC leaves at most half a step.
 
 ```
  vinp/vinn ─[th_shift, gate switches]─[G_min: 4 x th_gm]──┐
  ┌─[th_shift]─[G_mfb: 3 x th_gm]─────────────────────────┼─ X ─[th_steer]─ S ─ VG ─[th_amp]──┬─ voutp/voutn
- ├─[th_lead ]─[G_mff: 2 x th_gm]─────────────────────────┘          │  hold: dump   C_H VG to vout
+ ├─[th_lead ]─[G_mff: 1 x th_gm]─────────────────────────┘          │  hold: dump   C_H VG to vout
  │                                            [th_dac] ──► X                                │
  └──────────────────────────────────────────────────────────────────────────────────────────┘
    [th_cmp] senses vout in hold, th_cal (RTL in d_cosim) runs the trim search, [th_bias] feeds all

@@ -2,12 +2,12 @@
 
 Banhold is the track-and-hold in front of a 10-bit, 40 MS/s pipelined ADC, on IHP SG13G2 sg13_lv devices. It is a differential, closed-loop, current-mode track-and-hold with phase-corrected feedback. Three source-degenerated transconductors sum their currents at two low-impedance nodes X: G_min senses the input, G_mfb the output, and G_mff the output through a CR lead network, so that G_meff (the sum of both feedback paths) lags less than G_mfb alone. Current-steering switches pass the error current to the virtual ground of a two-stage Miller op-amp in track and to a dump node in hold, and the hold capacitors C_H are the op-amp's feedback capacitors. In track the output follows -(G_min/G_meff) vin with a time constant of C_H/G_meff.
 
-At power-up a SystemVerilog controller (th_cal) shorts the input, searches a 6-bit trim DAC twice with a StrongARM comparator, the second time with the comparator's inputs swapped, and applies the mean code, so the comparator's own offset cancels.
+At power-up a SystemVerilog controller (th_cal) shorts the input and searches the upper six bits of a 7-bit trim DAC twice with a StrongARM comparator, the second time with the comparator's inputs swapped. It applies c1 + c2 + 1 half steps, the mean of the middles of the two searches' last steps, so the comparator's own offset cancels and an ideal DAC leaves at most half a step.
 
 ```
  vinp/vinn ─[th_shift, gate switches]─[G_min: 4 x th_gm]──┐
  ┌─[th_shift]─[G_mfb: 3 x th_gm]─────────────────────────┼─ X ─[th_steer]─ S ─ VG ─[th_amp]──┬─ voutp/voutn
- ├─[th_lead ]─[G_mff: 2 x th_gm]─────────────────────────┘          │  hold: dump   C_H VG to vout
+ ├─[th_lead ]─[G_mff: 1 x th_gm]─────────────────────────┘          │  hold: dump   C_H VG to vout
  │                                            [th_dac] ──► X                                │
  └──────────────────────────────────────────────────────────────────────────────────────────┘
    [th_cmp] senses vout in hold, th_cal runs the trim search, [th_bias] feeds all
@@ -24,7 +24,7 @@ At power-up a SystemVerilog controller (th_cal) shorts the input, searches a 6-b
 | ibias | input | 50 uA into a diode-connected NMOS |
 | rst_n | input | calibration starts when it rises |
 | cal_done | output | high once the trim code is applied |
-| trim[5:0] | output | the applied code, for test |
+| trim[6:0] | output | the applied code in half steps, for test |
 
 ## Operating conditions
 
@@ -102,15 +102,15 @@ HD3 sets the THD, and from 0.5 Vpp up SFDR lies within 0.1 dB of it. The quadrat
 
 ## Calibration
 
-While rst_n is low the input is shorted at the G_min gates, the comparator is idle and the trim code is 32. After rst_n rises th_cal waits 8 cycles, then runs two 6-bit binary searches. Each bit is applied at the start of a cycle, the loop settles for three cycles, and the comparator fires late in the next hold phase. The second search swaps the comparator's inputs and inverts its decision. The code (c1 + c2 + 1)/2 is applied, the short is released and cal_done rises. The comparator's clock then stops, so it draws no power and never kicks the outputs. Asserting rst_n at any time restarts the sequence.
+While rst_n is low the input is shorted at the G_min gates, the comparator is idle and the trim code is 64 (search code 32). After rst_n rises th_cal waits 8 cycles, then runs two 6-bit binary searches on trim[6:1] with trim[0], the half-unit cell, low. Each bit is applied at the start of a cycle, the loop settles for three cycles, and the comparator fires late in the next hold phase. The second search swaps the comparator's inputs and inverts its decision. The code c1 + c2 + 1 is applied in half steps, the short is released and cal_done rises. The comparator's clock then stops, so it draws no power and never kicks the outputs. Asserting rst_n at any time restarts the sequence.
 
 | Step | Cycles | Outputs |
 |---|---|---|
-| reset held | | short_en 1, cmp_en 0, cmp_swap 0, cal_done 0, trim 32 |
+| reset held | | short_en 1, cmp_en 0, cmp_swap 0, cal_done 0, trim 64 |
 | release synchroniser and settling | 8 | as in reset |
 | first search, 6 decisions | 24 | trim steps through the trial codes, cmp_en high for each decision's hold phase |
 | second search, comparator swapped | 24 | cmp_swap 1 |
-| apply the mean code | 1 | trim |
+| apply c1 + c2 + 1 | 1 | trim |
 | release the short | 1 | short_en 0, cal_done 1 |
 
 The sequence takes 58 cycles, 1425.5 ns from reset release in the offset bench (extracted core with th_cal in d_cosim) and 1443 ns in the logic bench (th_cal against the model, where rst_n rises 7 ns after a clock edge), against 2 us, both from the CI run above. In the logic bench the residual after trim stays within one trim step in every case.

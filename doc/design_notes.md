@@ -20,25 +20,25 @@ The kit's mismatch file gives A_VT of 3.9 mV um (NMOS) and 2.2 mV um (PMOS) for 
 | Node | 1.08 V | 1.32 V | Set by |
 |---|---|---|---|
 | vin, vout | 0.54 V | 0.66 V | driver, op-amp CMFB to vcm |
-| G_min and G_mfb gates | 0.81 V | 0.99 V | th_shift, 0.75 VDD |
-| G_mff gates | 0.95 V | 1.16 V | th_lead, 0.875 VDD |
-| X | VDD - 0.3 V | VDD - 0.3 V | cascode replica in th_steer |
+| G_min, G_mfb and G_mff gates | 0.81 V | 0.99 V | th_shift and th_lead, 0.75 VDD |
+| X | VDD - 0.34 V (slow_hot), VDD - 0.29 V (slow_cold) | VDD - 0.39 V (fast_cold) | XR1 and the cascode gate in th_steer |
+| sources of the units at X | VDD - 67 mV | VDD - 67 mV | degeneration rppd, 0.44 kohm at 154 uA |
 | S, VG, dump | 0.30 V | 0.30 V | S CMFB to vscm (54 uA into 5.4 kohm), 4 mV below it |
 
-X sits 0.3 V below VDD, not 0.2 V as planned (see the first failure below). The feedforward pair keeps 0.25 V of VDS at fast_cold with the tap at 1.16 V, and the input pair 0.4 V at slow_cold.
+X sat 0.25 to 0.3 V below VDD in the first cut. The redesign put 67 mV of degeneration under each source at X and moved X down to keep the sources saturated, which the equal-leg lead allows, because the G_mff gates now sit at 0.75 VDD like the others. X is 0.365 V below VDD at typical (schematic operating points, `signoff sim` of a DC deck at each corner). The limits are the sources at X and the DAC's cascodes at ss, 105 C, the cascode-gate sink of th_bias (ibcg near 0.19 V there) and the pairs at ff, 1.08 V, 105 C near Nyquist.
 
 ## Blocks
 
 | Block | Current at typical | Main sizes |
 |---|---|---|
-| th_gm (9 units) | 2 x 125 uA each | pair 20/0.25 um, tails 40/2 um, 3.7 kohm between the sources |
-| th_steer | sources 2 x 1.72 mA, cascodes 2 x 0.49 mA | sources 900/0.75 um, cascodes 40/0.13 um, main sinks 120/2 um, CMFB sinks 15/0.5 um, switches 8/0.13 um |
-| th_shift (2) | 4 x 50 uA | 5.9 kohm legs of 8/180 um, 236 fF across the input legs, gate-side switches |
-| th_lead | 2 x 53 uA | 8.4 and 2.8 kohm legs, 123 fF lead capacitor |
+| th_gm (8 units) | 2 x 125 uA each | pair 20/0.25 um, tails 40/2 um, 2.1 kohm between the sources |
+| th_steer | sources 2 x 1.54 mA, cascodes 2 x 0.44 mA | sources ten units of 84/0.75 um a side, each over a 4/6.5 um rppd, cascodes 4 x 40/0.13 um a side, main sinks 2 x 120/4 um a side, CMFB sinks 22/1 um, switches 8/0.13 um |
+| th_shift (2) | 2 x 0.1 mA each | 2.95 kohm legs of 11.3/128 um in four segments, 236 and 85 fF across the input legs, gate-side switches 16/0.13 um |
+| th_lead | 2 x 54 uA | four 5.6 kohm legs, 184 fF lead capacitor |
 | th_amp | 2.2 mA | see below |
-| th_bias | 0.3 mA | 50 uA lines, VDD/2, 0.32 V, DAC current 14 uA (a third VDD/4 across 15 kohm, two thirds from the bias line) |
+| th_bias | 0.35 mA | 50 uA lines, VDD/2, 0.32 V, DAC current 20 uA (a third VDD/4 across 15 kohm, two thirds from the bias line) |
 
-The unit transconductor gives 0.39 mS at typical, 0.34 mS at slow_hot and 0.45 mS at fast_cold (`benches/blocks/gm_unit.sp`). Its third-order coefficient is about -0.1 /V2, so a unit alone at the G_min swing (0.125 V peak differential at its gates) makes HD3 near -70 dBc.
+The unit transconductor gives 0.57 mS at typical, 0.50 mS at slow_hot, 0.57 mS at slow_cold and 0.66 mS at fast_cold, with a third-order coefficient of -0.27 to -0.35 /V2 (`signoff sim signoff/banhold.toml gm_unit --corner C`, schematic). The first cut's unit gave 0.39 mS and -0.10 /V2 with 3.7 kohm. A unit alone at the G_min swing (0.125 V peak differential at its gates) makes HD3 near -58 dBc now, and the loop leaves -94 dBc of it, because G_min and the feedback paths cancel their cubic terms (see Noise in track).
 
 ## Failures and fixes
 
@@ -133,6 +133,21 @@ These are the fixes for the cases C1 to C6 and D7 of the review table and for th
 - **G_mff pairs at ff, 1.08 V, 105 C (crossings).** With X at VDD - 0.3 V the G_mff pairs, whose gates sit at 0.875 VDD, had -20 mV of VDS - VDSAT at +-0.25 V there. The sources at X had 117 mV at that crossing and 63 mV at ss, 1.08 V, 105 C with bcs passives, so XR1 of th_steer went from 45 to 37.5 um and X now sits at VDD - 0.25 V. The pairs keep 15 mV and the sources 33 mV at those crossings (schematic), and the extracted settling error at slow_hot moved from 0.154 to 0.146 mV.
 - **Op-amp cascodes at ff, 1.08 V, 105 C (crossings).** The NMOS cascodes of the first stage had -17 mV of VDS - VDSAT at +-0.25 V there, with the loads at 33 mV, and the loads had 24 mV at ss, 105 C with bcs passives. The output NMOS sets the first-stage output level, and at ff and 105 C its VGS barely covers both VDSATs, so moving the cascode bias alone would only have moved the shortfall to the loads. The cascodes and their bias diode are now twice as wide (48/0.13 um), which took 6 mV off their VDSAT, and the drop under the bias diode went from 0.2 to 0.18 V. The extracted core keeps 9.7 mV in the cascodes at that crossing and 12.6 mV in the S-loop sinks at ss, 105 C with bcs passives, and pm_amp fell by 1.3 degrees at fast_cold.
 
+- **Wire loads outside the core (D3).** th_open estimated only X, while the gate lines that leave the drawn core for the schematic transconductors, and the input path, carried nothing. We took the routes from a floorplan with the transconductor units in a column beside the steering block of the core, the DAC below them and the input divider next to the G_min units, at 0.15 fF/um (Metal2 and Metal3 at minimum width, with their neighbours):
+
+  | Net | Route | Estimate |
+  |---|---|---|
+  | xp, xn | past eight units and the DAC, about 400 um | 60 fF (kept) |
+  | mfbp, mfbn | from the divider's switches at the top of the core down its right edge to three G_mfb units, about 330 um | 50 fF |
+  | mffp, mffn | from the lead network right of the hold capacitors to the G_mff unit, about 270 um | 40 fF |
+  | minp, minn | from the input divider's switches to four G_min units, about 130 um, plus the tap wiring that the drawn divider carries (about 50 fF, from the extracted core) | 70 fF |
+
+  The tap compensation (85 fF from each divider input across its leg and gate switch) was part of th_core and so served the feedback copy alone. It is now XC3 and XC4 of th_shift, so both copies carry it and see the same tap. It lands on the tap, beside XC1, and not on the gate side (see the next two items). With the halved legs of the redesign the settling hardly depends on it: on the schematic with these estimates and 0, 50 or 100 fF more on each feedback tap, the error at slow_hot was 0.028, 0.010 and 0.010 mV and pm_track 69.3, 68.0 and 66.9 degrees (`signoff sim` of settling and stability). On the extracted core, with the estimates, settling is 0.0003 to 0.017 mV and pm_track 65.9 to 67.1 degrees over the corners (`signoff sim signoff/banhold.toml settling stability --corner C`). The datasheet's claim that the undrawn blocks carry wire estimates is now true of every net between them and the core.
+- **G_mff headroom near Nyquist (D4).** At ff, 1.08 V, 105 C with bcs passives the G_mff gates sat at 0.875 VDD, and a 19.0625 MHz tone drove the pairs out of saturation at its peak (about -5 mV). The equal-leg lead puts them at 0.75 VDD with G_min, which gives them 0.1 V more. The redesign then spent that headroom on the sources at X: with 83 mV of degeneration and X lowered by 0.1 V the same crossing gave -3.6 mV for both pairs near Nyquist and -4.0 mV in the DC headroom row (a wide ibcg sink in th_bias had left its diode at VGS below its VDSAT there), and the DAC's cascode kept only 0.8 mV at ss, 105 C with bcs passives. With 67 mV of degeneration, X 20 mV higher and the sink back at its first size, the crossing keeps 25.7 mV (G_min) and 26.2 mV (G_mff) at the tone peak near Nyquist and 14.7 mV in the DC row, and ss, 105 C with bcs passives keeps 2.3 mV (schematic, `signoff sim benches/crossings.toml tone_nyquist headroom --corner C --schematic`). `make crossings` now runs the tone near Nyquist (`benches/tone_nyquist.sp`, bin 61) with its headroom figures at every crossing; `doc/crossings.md` has the run on the extracted core.
+- **Input short bypassed by the compensation.** The first cut of XC3 and XC4 kept the old capacitors' place, from the divider input across leg and gate switch to the gate side. In the input copy that put the input tone on the G_min gates through 85 fF while the switches were open, and the input-short row read 0.63 to 2.18 mV against 0.05 mV at every corner and sample of the first sign-off run of the redesign (`.ci/run` on a fresh clone). On the tap side they sit in parallel with XC1, so the open switches isolate the gates again; the settling error at slow_hot was 0.027 mV with them there against 0.010 mV on the gate side (schematic).
+- **Start-up limit cycle at slow_cold.** The same sign-off run gave a start-up error of 412 mV at slow_cold (extracted core). From about 0.9 us of the ramp on, each hold phase let VG's common mode follow the output to 0.77 V, which cuts the PMOS pair off, and each track phase pulled it back down through S with a swing of the output common mode from 0.03 to 0.68 V, so the loop never settled. A run of the same deck with a 1 ns step limit in place of 200 ps settled normally, so both states were reachable. During the ramp the PMOS gate switches of the feedback divider are off until the taps pass their threshold, and XC3 then drove the G_mfb gates from vout alone. With XC3 and XC4 on the taps, the extracted start-up at slow_cold settles in every run we made: 5.19 mV at 1.08 V and -40 C, and 5.18 to 5.25 mV at 1.06, 1.08 and 1.10 V and -40 and -25 C (`signoff sim signoff/banhold.toml startup --corner slow_cold --at vdd=1.06,1.08,1.10 --at temp=-40,-25`).
+- **Hold capacitance of the model.** After C_H grew to 1.17 pF, the model bench first read 4.5 to 5.2 dB of THD better than the transistors (schematic, every corner). The paths deck that fits the model builds one side of C_H from its own four cap_cmim units, which still had the first cut's size, so the model's loop ran at 0.69 ns instead of 1.01 ns. With the replica at the core's units the difference is 1.6 to 1.9 dB, and `tests/test_replicas.py` now fails when the replica's units differ from th_core's.
+
 ## Drawn core
 
 `layout/th_core.tcl` draws th_core in Magic with the kit's device generators, in 259.8 x 264.7 um (68771 um2, from `signoff run signoff/th_core.toml`). The steering block sits at the bottom on the axis of the hold capacitors, so VG runs straight up from the switches. Its sources at X stand in one row over a row of their degeneration resistors, with the reference XM1, its resistor XRs1, the tail diode XM1t and the S-pair tails XM11 and XM12 on the axis. The hold capacitors are four 13.9 um cap_cmim units a side in a common-centroid block inside a ring of dummies. The op-amp sits left of the VG lines with its input pair in its own well, ABBA, and its loads and output NMOS interdigitated. The feedback divider runs across the top as 11.3 um rppd legs in series segments, with its gate switches and the tap compensation capacitors of th_shift (XC3, XC4) at its right end. The lead network, the divider capacitors and the averaging legs of the mean network are placed right of the hold capacitors.
@@ -142,7 +157,7 @@ The matched groups of the steering block, the hold capacitors and the resistor n
 | Devices | Order, left to right | Centroid |
 |---|---|---|
 | sources at X, XM4A to XM4J (A, xp) and XM5A to XM5J (B, xn), 84/0.75 um each | BAABBAABBA, then XM11, XM1, XM1t, XM12, then ABBAABBAAB | both on the axis |
-| their degeneration resistors XR4 and XR5 (4/8 um rppd) | each under its own unit, a dummy at each end | both on the axis |
+| their degeneration resistors XR4 and XR5 (4/6.5 um rppd) | each under its own unit, a dummy at each end | both on the axis |
 | main sinks at S, XM9A and XM9B (A, sp), XM10A and XM10B (B, sn), 120/4 um each | ABBA, with the S-loop diodes and mirrors between the inner halves | both on the axis |
 | hold capacitors XC1A to XC1D (A) and XC2A to XC2D (B) | columns ABBA and BAAB, four rows, inside the dummy ring | shared |
 | feedback divider legs | D R1 R3 R2 R4 R2 R4 R1 R3 R1 R3 R2 R4 R2 R4 R1 R3 D | the upper and lower legs of each side share one |
@@ -166,6 +181,40 @@ The previous drawing kept each source at X on its own side of the axis, so the t
 ## Noise in track
 
 The noise testbench (`benches/noise.sp`) runs .noise on the whole channel in track, from the input pins to the differential output, 10 kHz to 10 GHz at 20 points a decade. It keeps ngspice's default solver, because KLU breaks .noise. ngspice has no periodic noise analysis, so the held-output figure is an estimate: the integrated track noise plus 2kT/C_H. `benches/noise.py` integrates each device's output density from the noise1 plot (power, trapezoid on the simulated points) and groups the devices by block. C_H is read from the expanded listing of the same run, as the cmim units between VG and the output that the `post` line of the noise bench names, so it follows the netlist and the corner.
+
+The channel was redesigned toward the noise row (see below). Its estimate on the extracted core:
+
+| Corner | Track (uV) | 2kT/C_H (uV) | Estimate (uV) | C_H (pF) | SNR of a 0.5 Vpp tone (dB) |
+|---|---|---|---|---|---|
+| typical | 648.1 | 84.2 | 653.5 | 1.168 | 48.6 |
+| slow_hot | 670.6 | 90.2 | 676.6 | 1.284 | 48.3 |
+| slow_cold | 548.4 | 70.8 | 552.9 | 1.284 | 50.1 |
+| fast_cold | 625.2 | 78.2 | 630.1 | 1.052 | 49.0 |
+
+Budget, as a share of the track noise power:
+
+| Group | typical | slow_hot |
+|---|---|---|
+| sources at X with their degeneration (th_steer XM4, XM5, XR4, XR5) | 22.2 %, 306 uV | 21.5 %, 311 uV |
+| op-amp input pair | 13.0 %, 234 uV | 12.9 %, 241 uV |
+| input th_shift (legs, gate switches) | 10.3 %, 208 uV | 11.8 %, 230 uV |
+| op-amp first-stage loads and cascodes | 10.2 %, 207 uV | 10.6 %, 219 uV |
+| G_min units | 7.7 %, 180 uV | 7.2 %, 179 uV |
+| main sinks at S | 7.5 %, 177 uV | 6.4 %, 170 uV |
+| G_mfb units | 5.8 %, 156 uV | 5.4 %, 156 uV |
+| rppd of the core (feedback divider, lead) | 5.2 %, 148 uV | 5.4 %, 156 uV |
+| op-amp CMFB | 3.4 %, 120 uV | 3.7 %, 130 uV |
+| op-amp output stage | 3.1 %, 114 uV | 3.3 %, 121 uV |
+| op-amp nulling resistors | 2.8 %, 109 uV | 3.1 %, 117 uV |
+| S common-mode sinks | 2.7 %, 107 uV | 2.4 %, 103 uV |
+| G_mff unit | 2.0 %, 91 uV | 1.8 %, 91 uV |
+| gate switches of the feedback th_shift | 1.6 %, 83 uV | 2.3 %, 102 uV |
+| cascodes X to S | 1.1 %, 67 uV | 1.0 %, 67 uV |
+| trim DAC, steering switches and keepers, all others | 1.2 % | 1.2 % |
+
+Both tables come from `signoff sim signoff/banhold.toml noise --corner C` on the extracted core of this tree. The SNR is that of a 176.8 mV rms tone against the estimate, and leaves out the distortion.
+
+The first cut, before the redesign, gave these (same bench, extracted core):
 
 | Corner | Track (uV) | 2kT/C_H (uV) | Estimate (uV) | C_H (pF) |
 |---|---|---|---|---|
@@ -197,7 +246,55 @@ Budget at typical, as a share of the track noise power:
 | steering switches and keepers | 0.3 % | 49.3 |
 | all others (testbench sources, S loop, bias, comparator, drivers, cmim series resistance, dummies) | 0.1 % | 23 |
 
-Both tables come from `signoff sim signoff/banhold.toml noise --corner typical,slow_hot,slow_cold,fast_cold` (extracted core). The sources at X carry 39 to 41 % of the power at every corner, as R11 of the review table expected, and the op-amp output stage 1.8 to 2.0 %. On the schematic core (`--schematic`, typical) the estimate is 848.1 uV with the same order of groups.
+### The budget by hand
+
+Every noise current at X, or at S, which reaches VG in track, sees the loop that the error current sees. Below the crossover the loop returns i_n/G_meff at the output, where G_meff is the differential current at X per volt of differential output (g_fb + g_ff of the model, 0.79 mS in the first cut and 1.16 mS now at typical). With a single-pole loop the noise bandwidth is G_meff/(4 C_H), and both sides add, so a group of sources of total transconductance g_m on each side gives
+
+    v_n^2 = 2 (4kT gamma g_m / G_meff^2) (G_meff / 4 C_H) = gamma (g_m / G_meff) (2kT / C_H)
+
+that is, the channel's sampled kT/C scaled by gamma g_m/G_meff. The loop is not a single pole: the lead of G_mff and the op-amp's pole widen its noise bandwidth, and the ratio of measured to single-pole power is about 1.47 for the sources of the first cut. The figures below take gamma = 1 and that factor.
+
+- **Sources at X.** First cut: g_m = 15.8 mS a side (ten units at 165 uA), 20 times G_meff, so 101.7 uV x sqrt(20 x 1.47) = 551 uV, against 551.5 uV measured. A resistor R under a unit of transconductance g_m gives a noise current of 4kT g_m (gamma + g_m R)/(1 + g_m R)^2, which is 0.61 of the bare unit at g_m R = 0.65 (67 mV across 0.44 kohm at 154 uA). Now 9.0 mS of noise-equivalent transconductance a side against 1.16 mS and 84.2 uV of 2kT/C_H give 285 uV by hand against 306 uV measured.
+- **Main sinks at S.** First cut: 2.73 mS a side gives 229 uV by hand, 229 uV measured. Now 2.86 mS against 1.16 mS gives 160 uV by hand, 177 uV measured.
+- **Divider legs.** The thermal noise of the legs is shaped by the tap's own capacitance (the 236 fF across the upper leg plus the tap's load, about 0.5 pF), so a tap carries about kT/C_tap whatever the resistance. Each tap reaches the output twice over (the divider's ratio is 0.5) and the two taps add, so the input th_shift gives sqrt(8kT/C_tap) = 257 uV, against 257 uV measured in the first cut. Halving the legs' resistance changed it little (257 to 208 uV, most of it from the gate switches at twice the width). Lowering it needs more tap capacitance, with the same capacitor across the upper leg.
+- **Op-amp.** The op-amp's input noise is held down by the track loop below its crossover and appears at the output, scaled by 1 + C_VG/C_H, from there to the op-amp's own crossover (0.8 GHz at typical). With 4kT/g_m of 2.11 mS for each input device, 2 x 4kT/g_m x (pi/2)(0.80 - 0.13) GHz x 1.3^2 gives 170 uV by hand against 234 uV measured for the pair. Its loads carry 3.5 mS each, more than the pair, and add almost as much.
+- **Transconductor units.** A degenerated unit's own noise current is close to 4kT times its G, so the nine (now eight) units give roughly (G_min + G_meff)/G_meff x 2kT/C_H before the bandwidth factor: about 210 uV by hand against 268 uV measured for the three groups together now.
+
+| Lever | What it buys | What it costs |
+|---|---|---|
+| degeneration of the sources at X | their noise power x 0.6 at 67 mV | headroom of the sources, the pairs and the DAC at ss, 105 C; at 83 mV the cascode-gate sink and the pairs near Nyquist at ff, 1.08 V, 105 C ran out |
+| G_meff and C_H together (N times) | every current source at X and S x 1/N^2 in power, the units x 1/N | linearity (the units' degeneration falls, a3 grows about N^3), hold-capacitor area, op-amp margin in hold |
+| G_meff and C_H with the tails' current | the same without the linearity | power: the tails and the sources at X grow N times |
+| divider resistance | little, the taps are kT/C limited | divider current |
+| tap capacitance of the dividers | the divider groups x C_old/C_new | the same capacitor across the upper leg, so the input source and vout carry it |
+| op-amp input stage current | its groups x 1/I | power, and the op-amp's loops were not re-tuned here |
+| lower loop bandwidth (C_H alone) | x 1/N for the X groups | settling: at slow_hot the tail would reach about 0.4 mV at C_H x 1.2 |
+
+### Redesign toward the noise row
+
+Each attempt is a real design change, measured with `signoff sim` at typical and slow_hot on the schematic core. The decks of the attempts carried 50 fF of estimated wiring on each feedback tap, because the schematic has none (this later became part of the wire estimates of th_open, see below). Settling on the schematic is not a good proxy for the extracted core at slow_hot: the first cut gave 1.03 mV there on the schematic and 0.14 mV extracted, because the divider's segment nodes carry about 37 fF each in the extraction. The noise groups of the attempts were read with the same densities as the bench's (the bench itself was rebuilt in parallel). The estimate adds 2kT/C_H (101.7 uV at typical with the first cut's C_H, 84.2 uV with 1.46 times C_H).
+
+| Attempt | Track noise (uV), typical / slow_hot | THD at 4.6875 MHz (dBc) | THD at 19.0625 MHz (dBc) | Settling at slow_hot (mV, schematic) | Power at typical (mW) | Other rows |
+|---|---|---|---|---|---|---|
+| first cut | 842 / 868 | -81.6 / -81.9 | -74.2 / -72.6 | 1.03 | 7.79 | all met; headroom 66.7 / 27.0 mV |
+| 1: sources at X degenerated by 0.15 V, X lowered by 0.15 V, G_mff gates lowered to 0.75 VDD by a shared return of th_lead | 741 / 765 | -77.5 / -79.2 | -69.1 / -69.7 | 1.71 | 7.63 | headroom missed (-12.7 / -118 mV): the S-pair tails shared the sources' gate line and lost their VSD, and the cascode-gate sink of th_bias ran out |
+| 1b: the same at 0.1 V and X lowered by 0.08 V, the S-pair tails on a line of their own | 762 / 787 | -81.0 / -81.7 | -73.5 / -72.1 | 0.90 | 7.74 | headroom missed at slow_hot (-23 mV, the cascode-gate sink) |
+| 2: unit degeneration 3.7 to 2.1 kohm (G_meff 1.46 times), C_H 1.46 times, DAC current with it | 702 / 732 | -71.8 / -72.2 | -65.8 / -64.8 | 0.87 | 7.80 | all met; the THD would leave about 2 dB above the -70 dBc floor at slow_cold |
+| 3: divider legs halved (2.95 kohm at the same area), gate switches twice as wide | 842 / 864 | -82.1 / -84.0 | -75.0 / -75.2 | 0.105 | 8.06 | all met |
+| 4: 2 and 3 with one G_mff unit behind an equal-leg lead (gates at half of vout) | 688 / 710 | -78.5 / -76.7 | -66.9 / -65.7 | 0.095 | 8.05 | all met |
+| 5: 4 with the sources degenerated (80 mV), the S-pair tail line, wider cascodes, sources trimmed for the removed unit | 634 / 660 | -78.2 / -76.3 | -66.5 / -65.0 | 0.054 | 7.88 | all met, headroom 65.7 / 15.4 mV |
+
+- **Attempt 1** took 12 % off the noise but cost 4 dB of THD and failed the headroom row twice over. The S-pair tails XM11 and XM12 had shared the gate line of the sources, so they ran 0.15 V beyond their VSD, and lowering X lowered the cascode gate below what the sink of th_bias needs (ibcg near 0.1 V at ss, 105 C).
+- **Attempt 2** bought 17 % for 10 dB of THD. Its static HD3 rose with the units' a3 (-0.10 to -0.31 /V2), which G_mff's quarter-swing gates leave uncancelled.
+- **Attempt 3** bought nothing in noise, because the taps are kT/C limited and the X groups grew with the wider bandwidth of the faster divider, but its settling was ten times better, which made the rest of the redesign safe.
+- **Attempt 4** removes the static cubic residue. With G_mff as one unit at half of vout, the feedback paths' cubic term is 3/8 + 1/8 of a unit's against 4/8 for G_min, so it cancels at DC (static HD3 -94 dBc against -84), and the THD of attempt 2 comes back to -78.5 dBc. The lead's zero-to-pole ratio falls from 4 to about 1.4, which cost 1.8 degrees of pm_track on the schematic (74.0 to 72.2 degrees at typical).
+- **Attempt 5** is the adopted design, except that the final tree moved X 20 mV up with 67 mV of degeneration for the crossings (below), and moved the tap compensation into th_shift (review case D3).
+
+What the adopted design gives on the extracted core is in the results of the README and the datasheet. Its noise estimate is 654 uV at typical against 879 uV for the first cut, 2.6 dB more SNR.
+
+### Why 200 uV is out of reach
+
+2kT/C_H alone is 84 uV at typical, which leaves 181 uV for the track noise. Three groups each exceed that on their own: the sources at X (306 uV), the op-amp input pair (234 uV) and the input divider (208 uV), and the op-amp loads come close (207 uV). The X groups fall as 1/N in amplitude with G_meff and C_H scaled by N, the units' as 1/sqrt(N) and the op-amp and dividers not at all, so the track noise would need N near 4 together with an op-amp of about three times the input-stage current and dividers with four times the tap capacitance. With the units' linearity kept, N = 4 means four times the tails and so four times the 3.1 mA of the sources at X that feed them, about 9 mA (11 mW) more, against the 4.1 mW that the 12 mW of the power row leaves. The review's R11 expected no fix within the power and headroom budgets, and the measured levers confirm it. The row stays printed as unmet (`signoff/pending`).
 
 - **Shares from noise2 (D1).** The first script took each device's share from the integrated entries of the noise2 plot. For the kit's OSDI devices (PSP MOS and r3_cmc resistors) those entries are wrong. On the channel their squares added to about 14 mV against an onoise_total of 0.87 mV, a MOS's whole-device entry repeated its input-referred drain entry, and the budget put 55 % of the estimate in the op-amp output stage. In a circuit of one resistor, one rppd and one cmim the rppd's noise2 entry reads 818 uV against a total of 74 uV. onoise_total itself is right. In the noise1 plot the device entries add up to onoise_spectrum, so the script now integrates those. It fails when they differ from onoise_spectrum by more than 1 % in power at any frequency or in the integral, and when the integral differs from onoise_total by more than 1 % (0.2 % in rms at every corner here).
 - **Extracted resistors.** Magic numbers the core's rppd segments (x486 and so on), while its MOS keep the schematic's names through the finger folding. The script joins segments through nets that touch exactly two segment ends and nothing else, and places each chain by the nets at its ends (the taps and the mean network of the feedback th_shift, mffp and mffn, the op-amp's zp, zn, lcm, vs, pg, pd and rcb, and the cascode gate of th_steer). Chains between supplies are the layout's dummies. A device that no group takes is printed in a group of its own, and in both netlists that group is empty.
