@@ -209,7 +209,7 @@ had landed.
        netlist. In the first cut the sources at X carried 40 % of the power and
        the output stage 1.9 % (extracted, typical). The channel was then
        redesigned against that budget in five recorded attempts, from 879 to
-       654 uV at typical; the budget by hand and the reason that 200 uV stays
+       658 uV at typical; the budget by hand and the reason that 200 uV stays
        out of reach within the power row are in the design notes.
      - ``tests/test_noise.py`` (two resistors and an rppd charging a cmim in
        ngspice, entries that do not add up, missing and garbled files), the

@@ -44,40 +44,63 @@ Every figure below comes from `signoff run signoff/banhold.toml` in `.ci/run` on
 
 | Row | Source | Limit | typical | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|---|
-| function, SNDR of the tone | extracted | at least 40 dB | 81.6 | 82.3 | 78.6 | 81.2 |
-| THD at 4.6875 MHz, 0.5 Vpp | extracted | at most -50 dBc | -81.6 | -82.3 | -78.7 | -81.2 |
-| THD stretch | extracted | at most -60 dBc, typical | -81.6 | | | |
-| power at 40 MS/s | extracted | at most 12 mW, typical | 7.80 | | | |
-| settling error at 12.5 ns, 0.5 V step | extracted | at most 0.5 mV | 0.176 | 0.144 | 0.067 | 0.039 |
-| track loop phase margin | extracted | at least 55 deg | 73.3 | 72.7 | 74.6 | 73.1 |
-| op-amp loop phase margin, hold | extracted | at least 55 deg | 66.6 | 72.1 | 67.1 | 60.5 |
-| op-amp CMFB phase margin | extracted | at least 45 deg | 124.1 | 126.1 | 120.9 | 121.4 |
-| S CMFB phase margin, lower of track and hold | extracted | at least 45 deg | 65.0 | 69.5 | 69.8 | 62.4 |
-| start-up common-mode error, 2 us after a 1 us ramp | extracted | at most 20 mV | 5.5 | 6.1 | 5.8 | 5.0 |
-| offset after calibration, worst of 4 samples | extracted with logic | at most 2 mV | 0.77 | 1.43 | 0.70 | 0.66 |
-| offset before trim, worst of 4 samples | extracted with logic | printed | 14.6 | 14.0 | 12.5 | 14.6 |
+| function, SNDR of the tone | extracted | at least 40 dB | 78.2 | 76.3 | 76.8 | 79.8 |
+| THD at 4.6875 MHz, 0.5 Vpp | extracted | at most -50 dBc | -78.2 | -76.3 | -76.8 | -79.8 |
+| THD stretch | extracted | at most -60 dBc, typical | -78.2 | | | |
+| power at 40 MS/s | extracted | at most 12 mW, typical | 7.89 | | | |
+| settling error at 12.5 ns, 0.5 V step | extracted | at most 0.5 mV | 0.003 | 0.004 | 0.004 | 0.0003 |
+| track loop phase margin | extracted | at least 55 deg | 65.8 | 65.1 | 66.0 | 65.3 |
+| op-amp loop phase margin, hold | extracted | at least 55 deg | 64.3 | 70.4 | 64.6 | 57.7 |
+| op-amp CMFB phase margin | extracted | at least 45 deg | 125.0 | 127.3 | 122.3 | 122.2 |
+| S CMFB phase margin, lower of track and hold | extracted | at least 45 deg | 67.6 | 71.0 | 72.9 | 65.4 |
+| start-up common-mode error, 2 us after a 1 us ramp | extracted | at most 20 mV | 5.0 | 5.5 | 5.2 | 4.6 |
+| offset after calibration, worst of 4 samples | extracted with logic | at most 2 mV | 0.34 | 0.54 | 0.52 | 0.78 |
+| offset before trim, worst of 4 samples | extracted with logic | printed | 6.9 | 6.1 | 5.9 | 7.4 |
 | calibration time from reset release | extracted with logic | at most 2000 ns | 1425.5 | 1425.5 | 1425.5 | 1425.4 |
-| model agreement, THD difference | model and extracted | at most 3 dB | 0.50 | 0.59 | 0.74 | 0.69 |
-| noise in track, .noise plus 2kT/C_H | extracted | at most 200 uV, stretch, typical | 878 | | | |
+| model agreement, THD difference | model and extracted | at most 3 dB | 0.70 | 1.07 | 0.83 | 0.59 |
+| noise in track, .noise plus 2kT/C_H | extracted | at most 200 uV, stretch, typical | 658 | 684 | 559 | 633 |
 | logic bench failures | logic | 0 | 0 | | | |
 | unknown outputs after reset | logic | 0 | 0 | | | |
 | worst setup slack, slow and fast Liberty, 5 % derate | logic | at least 0 ns | 0.63 | | | |
 | worst hold slack, slow and fast Liberty, 5 % derate | logic | at least 0 ns | 0.12 | | | |
 | detailed route violations | logic | 0 | 0 | | | |
 
+The noise row is specified at typical; the other three corners come from the project's own stretch row at every corner.
+
 The project's own rows, from the same run:
 
 | Row | Source | Limit | typical | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|---|
-| op-amp load common-mode loop margin | extracted | at least 45 deg | 85.4 | 80.8 | 88.4 | 89.9 |
-| first held sample after a 2 us clock stop | extracted | at most 0.5 mV | 0.004 | 0.005 | 0.001 | 0.005 |
-| output common mode through a 2 us clock stop | extracted | at most 20 mV | 4.0 | 1.8 | 4.0 | 4.5 |
-| least VDS - VDSAT of every saturated MOS | extracted | at least 0 mV | 68.6 | 27.0 | 36.8 | 93.1 |
-| tone at the G_min gates during the search | extracted | at most 0.05 mV | 0.00006 | 0.00009 | 0.00010 | 0.00011 |
-| trim range use, sigma of 30 samples | extracted | at most 1 | 0.58 | 0.56 | 0.67 | 0.59 |
-| trim DAC DNL as the model takes it | schematic | at most 0.5 LSB | 0.21 | 0.27 | 0.23 | 0.17 |
+| THD floor at 4.6875 MHz | extracted | at most -70 dBc | -78.2 | -76.3 | -76.8 | -79.8 |
+| calibration residual over 48 offsets, comparator noise from a fixed seed | model | at most 2 mV | 1.11 | 1.50 | 0.99 | 1.09 |
+| op-amp load common-mode loop margin | extracted | at least 45 deg | 85.6 | 81.3 | 87.9 | 90.5 |
+| first held sample after a 2 us clock stop | extracted | at most 0.5 mV | 0.002 | 0.0001 | 0.00003 | 0.002 |
+| output common mode through a 2 us clock stop | extracted | at most 20 mV | 2.2 | 3.4 | 5.0 | 3.0 |
+| least VDS - VDSAT of every saturated MOS | extracted | at least 0 mV | 67.7 | 17.3 | 36.5 | 91.7 |
+| tone at the G_min gates during the search | extracted | at most 0.05 mV | 0.00006 | 0.00008 | 0.00011 | 0.00005 |
+| trim range use, sigma of 30 samples | extracted | at most 1 | 0.55 | 0.55 | 0.65 | 0.55 |
+| trim DAC DNL as the model takes it | schematic | at most 0.5 LSB | 0.23 | 0.32 | 0.25 | 0.19 |
 
-The gain at the tone is -0.993 to -0.995. The track loop crosses at 101 MHz (slow_hot) to 164 MHz (fast_cold). The trim step is 1.26 mV (slow_cold) to 1.44 mV (slow_hot and fast_cold), from the model's fit.
+The gain at the tone is -0.995 to -0.997. The track loop crosses at 101 MHz (slow_hot) to 168 MHz (fast_cold). The trim step is 1.22 mV (slow_cold) to 1.40 mV (slow_hot), from the model's fit, and c1 + c2 + 1 applies it in half steps.
+
+## Noise
+
+The noise figure is an estimate from .noise in track plus 2kT/C_H, because ngspice has no periodic noise analysis. It is 658 uV at typical (559 to 684 uV over the corners), which gives a 0.5 Vpp tone an SNR of 48.6 dB at typical and 47.8 to 50.0 dB over the corners, about 8 bits. With THD at -76 to -80 dBc the noise sets the channel's SINAD, 11 dB short of the 60 dB that a 10-bit converter wants. The specification's stretch row of 200 uV is missed; the design notes show why it is out of reach within the 12 mW power row.
+
+| Group, share of the track noise power at typical (extracted) | Share | rms (uV) |
+|---|---|---|
+| PMOS sources at X with their degeneration | 22.2 % | 307 |
+| op-amp input pair | 12.9 % | 234 |
+| input divider (th_shift legs and gate switches) | 10.7 % | 214 |
+| op-amp first-stage loads and cascodes | 10.1 % | 207 |
+| G_min units | 7.7 % | 181 |
+| main sinks at S | 7.4 % | 178 |
+| G_mfb units | 5.8 % | 158 |
+| rppd of the core (feedback divider, lead) | 5.2 % | 149 |
+| op-amp CMFB, output stage and nulling resistors | 9.1 % | 198 |
+| S common-mode sinks, G_mff unit, feedback switches, cascodes, DAC and the rest | 8.9 % | 195 |
+
+The shares come from the noise1 densities of the same run, integrated over frequency, and they add up to the output density within 1 % at every frequency.
 
 ## Linearity against frequency and amplitude
 
@@ -85,20 +108,20 @@ The gain at the tone is -0.993 to -0.995. The track loop crosses at 101 MHz (slo
 
 ![THD and SFDR against amplitude](thd_amplitude.png)
 
-`make sweep` fits the model at each corner (bench model_params), runs it at 12 coherent tones from 0.31 to 19.7 MHz at 0.5 Vpp and at 8 amplitudes from 0.05 to 0.7 Vpp at 4.6875 MHz, and runs the transistors with the extracted core at three more points at typical and slow_cold (bench tone_points). The table is `doc/sweep.csv` and the plots are made from it by `scripts/plots.py`. The figures below come from the run of 2026-12-23.
+`make sweep` fits the model at each corner (bench model_params), runs it at 12 coherent tones from 0.31 to 19.7 MHz at 0.5 Vpp and at 8 amplitudes from 0.05 to 0.7 Vpp at 4.6875 MHz, and runs the transistors with the extracted core at three more points at typical and slow_cold (bench tone_points). The table is `doc/sweep.csv` and the plots are made from it by `scripts/plots.py`. The figures below come from the run of this tree on 2026-12-23.
 
 | THD (dBc), 0.5 Vpp | Source | typical | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
-| 0.3125 MHz | model | -83.6 | -87.4 | -84.8 | -82.7 |
-| 4.6875 MHz | model | -82.1 | -82.9 | -79.4 | -81.9 |
-| 12.1875 MHz | model | -78.2 | -76.6 | -72.7 | -79.2 |
-| 12.1875 MHz | extracted | -76.4 | | -72.1 | |
-| 19.6875 MHz | model | -75.4 | -73.4 | -69.3 | -76.8 |
-| 19.6875 MHz | extracted | -73.4 | | -68.3 | |
-| 4.6875 MHz at 0.7 Vpp | model | -76.1 | -77.0 | -73.5 | -75.9 |
-| 4.6875 MHz at 0.7 Vpp | extracted | -75.6 | | -72.5 | |
+| 0.3125 MHz | model | -100.9 | -100.4 | -100.5 | -100.8 |
+| 4.6875 MHz | model | -78.9 | -77.4 | -77.6 | -80.4 |
+| 12.1875 MHz | model | -70.9 | -69.6 | -69.7 | -72.2 |
+| 12.1875 MHz | extracted | -69.9 | | -68.7 | |
+| 19.6875 MHz | model | -67.2 | -66.1 | -66.1 | -68.4 |
+| 19.6875 MHz | extracted | -66.0 | | -64.9 | |
+| 4.6875 MHz at 0.7 Vpp | model | -72.8 | -71.3 | -71.5 | -74.2 |
+| 4.6875 MHz at 0.7 Vpp | extracted | -72.2 | | -70.6 | |
 
-HD3 sets the THD, and from 0.5 Vpp up SFDR lies within 0.1 dB of it. The quadrature part of HD3 grows with frequency, so THD rises by 6 dB (fast_cold) to 16 dB (slow_cold) from 0.3 MHz to Nyquist. Above 12 MHz the model reads 0.6 to 2.0 dB better than the transistors, and the agreement row holds it to the transistors at 4.6875 MHz only.
+HD3 sets the THD. G_min and the feedback paths cancel their cubic terms at DC, so at 0.3 MHz the model reads -100 dBc, and what is left grows with frequency: the quadrature part of the paths' delays rises by about 20 dB a decade, to -66 to -68 dBc at Nyquist. Above 12 MHz the model reads 0.8 to 1.2 dB better than the transistors, and the agreement row holds it to the transistors at 4.6875 MHz only. The first cut, with G_mff's static residue, read -82 to -84 dBc at 0.3 MHz and -69 to -77 dBc at Nyquist, so the redesign trades distortion near Nyquist for noise.
 
 ## Calibration
 
@@ -113,20 +136,20 @@ While rst_n is low the input is shorted at the G_min gates, the comparator is id
 | apply c1 + c2 + 1 | 1 | trim |
 | release the short | 1 | short_en 0, cal_done 1 |
 
-The sequence takes 58 cycles, 1425.5 ns from reset release in the offset bench (extracted core with th_cal in d_cosim) and 1443 ns in the logic bench (th_cal against the model, where rst_n rises 7 ns after a clock edge), against 2 us, both from the CI run above. In the logic bench the residual after trim stays within one trim step in every case.
+The sequence takes 58 cycles, 1425.5 ns from reset release in the offset bench (extracted core with th_cal in d_cosim) and 1443 ns in the logic bench (th_cal against the model, where rst_n rises 7 ns after a clock edge), against 2 us, both from the CI run above. In the logic bench every residual after trim stays within a quarter of the two searches' last steps of their mean plus the DAC's bow at the applied code, and the calibration bench's worst residual over 48 offsets, with the comparator's noise drawn at each strobe, is 0.99 to 1.50 mV over the corners (model).
 
-th_cal goes through the kit's stock OpenROAD flow in the flow bench of the same CI run. It becomes 225 cells, 31 of them flops, on 3349 um2, 46 % of a 123 by 123 um die. At 40 MHz with a 5 % derate the worst setup slack is 0.63 ns at the slow corner (the cmp_en port, which gates the comparator's strobe window) and the worst hold slack is 0.12 ns at the fast corner, and the detailed router leaves no violation.
+th_cal goes through the kit's stock OpenROAD flow in the flow bench of the same CI run. It becomes 220 cells, 32 of them flops, on 3378 um2 (44 % of the core area). At 40 MHz with a 5 % derate the worst setup slack is 0.63 ns at the slow corner (the cmp_en port, which gates the comparator's strobe window) and the worst hold slack is 0.12 ns at the fast corner, and the detailed router leaves no violation.
 
 ## Power
 
 | Block | mW at typical |
 |---|---|
-| th_core (op-amp, sources at X for every transconductor tail, steering, feedback networks) | 7.20 |
-| th_bias | 0.41 |
-| input th_shift | 0.12 |
+| th_core (op-amp, sources at X for every transconductor tail, steering, feedback networks) | 7.17 |
+| th_bias | 0.42 |
+| input th_shift | 0.24 |
 | bias input (50 uA at 1.2 V) | 0.06 |
 | th_dac, th_cmp (comparator stopped), logic | under 0.01 |
-| total | 7.80 |
+| total | 7.89 |
 
 Averages over 200 ns with the tone applied and the clock running, from `signoff sim signoff/banhold.toml power_split --corner typical` (extracted core). The transconductors take their current from the sources at X in th_core, so their power is counted there.
 
@@ -134,10 +157,11 @@ Averages over 200 ns with the tone applied and the clock running, from `signoff 
 
 ![th_core layout](th_core_layout.png)
 
-The core is drawn by `layout/th_core.tcl` in 254 x 260 um. The hold capacitors are a common-centroid array of four unit cap_cmim a side inside a ring of dummies, the rppd legs of the feedback divider and of th_lead are interdigitated with a dummy at each end, the op-amp's input pair and cascodes are common-centroid and its loads interdigitated. `signoff run signoff/th_core.toml` gives DRC clean, an LVS match and pm_amp of 60.5 to 72.2 degrees on the extracted core alone.
+The core is drawn by `layout/th_core.tcl` in 260 x 265 um. The twenty source units at X, each over its own degeneration resistor, and the halves of the main sinks at S are common-centroid across both sides of the axis of the hold capacitors. The hold capacitors are a common-centroid array of four unit cap_cmim a side inside a ring of dummies, the rppd legs of the feedback divider and of th_lead are interdigitated with a dummy at each end, and the op-amp's input pair and cascodes are common-centroid and its loads interdigitated. `signoff run signoff/th_core.toml` gives DRC clean, an LVS match and pm_amp of 57.8 to 70.5 degrees on the extracted core alone. The blocks that are not drawn carry wire estimates from a floorplan on every net between them and the core (design notes, wire loads outside the core).
 
 ## Unmet and open
 
-- The noise stretch row (200 uV) is missed at 878 uV. The PMOS sources at X carry 1.75 mA with little headroom, and the op-amp's output stage carries 55 % of the estimate. The figure is an estimate from .noise in track plus 2kT/C_H, because ngspice has no periodic noise analysis.
-- The planted fault that moves both th_shift capacitors across the VDD leg is not caught. The tap compensation capacitors of th_core cover part of the tap, and pm_track falls only to 56.0 degrees at fast_cold against 55. It stays a listed miss.
-- The design review aims at 3 minutes for each whole-circuit run on one thread. The last CI run kept every run under it (offset sample 169 s, extracted core), but the run before gave an offset sample 220 s, so the aim holds with little margin.
+- The noise stretch rows (200 uV) are missed at 658 uV at typical and 559 to 684 uV over the corners, down from 879 uV before the redesign. The figure is an estimate from .noise in track plus 2kT/C_H, because ngspice has no periodic noise analysis. 2kT/C_H alone is 84 uV, and the sources at X, the op-amp's input pair and the input divider each exceed what is left, so the row is out of reach within the power row (design notes).
+- The design review aims at 3 minutes for each whole-circuit run on one thread. In the CI run the tone, offset and model benches took 3.5 to 4.4 minutes with eight runs on eight cores, so the aim is missed. The whole CI run stays inside its 30 minutes.
+- The calibration residual row draws the comparator's noise alone. With the channel's own held-output noise added to each decision, seeds 1 to 7 of the same bench gave 1.07 to 1.73 mV over the corners (model), inside 2 mV but not a row.
+- The least margins at the crossings of the ranges are pm_amp at ff, 1.32 V, -40 C with wcs passives (55.0 degrees against 55) and the headroom row at ss, 1.08 V, 105 C with bcs passives (2.3 mV, `doc/crossings.md`).

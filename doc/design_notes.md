@@ -67,21 +67,21 @@ The model bench (`benches/model.py`) fits every parameter at the corner from two
 What sets HD3, from the transistors' samples and the fitted paths:
 
 - HD2 is below -98 dBc at every corner without mismatch, so only odd terms are kept.
-- The G_min and G_mfb units see the same gate swing (half of vin or vout), and their cubic terms cancel to 1 % (a3 -0.0231 against -0.0233 /V2 at typical). The G_mff gates see a quarter of vout, so its cubic is under a third as large (-0.0066 /V2). The loop is left with a3_meff - a3_min = +0.0040 /V2, a static HD3 of -84.2 dBc at typical.
-- The transistors' HD3 phasor at typical lies 146 degrees from the cube of the fundamental, so a third of it is in quadrature. It is already there in track. Samples at 11 ns (track), 13.5, 18 and 24 ns (hold) gave the same phasor to 0.3 dB, so the hold phase adds nothing.
-- The quadrature comes mostly from the input path. Its admittance about +-0.2 V shows a nonlinear capacitance, d3 of -21 ps/V2 at typical, -72 at slow_hot and -131 at slow_cold, while G_mfb's stays within +-8 ps/V2. We have not isolated the device behind it.
+- G_min sees half of vin on four units. The feedback paths see half of vout on three G_mfb units and, through the equal-leg lead, on one G_mff unit, so their cubic terms add to the same 4/8 of a unit's and cancel at DC. The static HD3 of the fitted terms is -92 to -97 dBc.
+- What remains is dynamic. The transistors' HD3 phasor lies 95 degrees from the cube of the fundamental at every corner (model bench samples), so it is in quadrature. It comes from the delays of the paths' gates behind their switches and the lead, which the d3 terms carry (+14 ps/V2 for the input path at typical), and from the loop's own lag, under which the two cubic terms no longer cancel exactly.
+- The first cut's static residue was larger: its G_mff gates saw a quarter of vout on two units, and a3_meff - a3_min = +0.0040 /V2 left -84.2 dBc at typical, with a third of the HD3 in quadrature.
 
 | Figure (model bench, extracted core) | typical | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| THD of the model (dBc) | -82.1 | -82.9 | -79.4 | -81.9 |
-| THD of the transistors (dBc) | -81.6 | -82.3 | -78.7 | -81.2 |
-| difference (dB), row at most 3 | 0.50 | 0.59 | 0.74 | 0.69 |
-| static HD3 of the fitted terms (dBc) | -84.2 | -87.8 | -85.3 | -83.4 |
-| G_meff(0) (mS) | 0.791 | 0.691 | 0.781 | 0.904 |
-| C_H/G_meff(0) (ns) | 1.01 | 1.27 | 1.13 | 0.80 |
-| trim step (mV), DNL (LSB) | 1.43, 0.21 | 1.44, 0.27 | 1.26, 0.23 | 1.44, 0.17 |
+| THD of the model (dBc) | -78.9 | -77.4 | -77.6 | -80.4 |
+| THD of the transistors (dBc) | -78.2 | -76.3 | -76.8 | -79.8 |
+| difference (dB), row at most 3 | 0.70 | 1.07 | 0.83 | 0.59 |
+| static HD3 of the fitted terms (dBc) | -94.3 | -96.8 | -96.0 | -92.3 |
+| G_meff(0) (mS) | 1.157 | 1.003 | 1.151 | 1.328 |
+| C_H/G_meff(0) (ns) | 1.01 | 1.28 | 1.12 | 0.79 |
+| trim step (mV), DNL (LSB) | 1.38, 0.23 | 1.40, 0.32 | 1.22, 0.25 | 1.38, 0.19 |
 
-Figures from the model bench in `.ci/run` on a fresh clone of this tree (2026-12-23). `signoff sim signoff/banhold.toml model --corner C` gives the same.
+Figures from the model bench in `.ci/run` on a fresh clone of this tree (2026-12-23). `signoff sim signoff/banhold.toml model --corner C` gives the same. The first cut's model bench gave 0.50 to 0.74 dB of difference, with G_meff(0) of 0.69 to 0.90 mS.
 
 - **Static terms alone.** The first model had only the cubic and fifth-order terms. In the model bench (`signoff sim ... model` at each corner, extracted core) it gave -82.6, -85.4 and -82.1 dBc at typical, slow_hot and fast_cold against the transistors' -81.6, -82.3 and -81.2, so slow_hot missed the row at 3.08 dB. Its in-phase HD3 agreed with the transistors' to 20 %, but it had only 40 to 70 % of their quadrature. The d3 term, fitted from the admittance runs, brings every corner within 0.8 dB.
 - **X forced by sources.** The paths were first read with X held by voltage sources and th_core in hold. At slow_cold its operating point failed gmin and source stepping and fell back to a transient one. The paths are now read in the running loop, where X also moves as it does in the channel.
@@ -142,7 +142,7 @@ These are the fixes for the cases C1 to C6 and D7 of the review table and for th
   | mffp, mffn | from the lead network right of the hold capacitors to the G_mff unit, about 270 um | 40 fF |
   | minp, minn | from the input divider's switches to four G_min units, about 130 um, plus the tap wiring that the drawn divider carries (about 50 fF, from the extracted core) | 70 fF |
 
-  The tap compensation (85 fF from each divider input across its leg and gate switch) was part of th_core and so served the feedback copy alone. It is now XC3 and XC4 of th_shift, so both copies carry it and see the same tap. It lands on the tap, beside XC1, and not on the gate side (see the next two items). With the halved legs of the redesign the settling hardly depends on it: on the schematic with these estimates and 0, 50 or 100 fF more on each feedback tap, the error at slow_hot was 0.028, 0.010 and 0.010 mV and pm_track 69.3, 68.0 and 66.9 degrees (`signoff sim` of settling and stability). On the extracted core, with the estimates, settling is 0.0003 to 0.017 mV and pm_track 65.9 to 67.1 degrees over the corners (`signoff sim signoff/banhold.toml settling stability --corner C`). The datasheet's claim that the undrawn blocks carry wire estimates is now true of every net between them and the core.
+  The tap compensation (85 fF from each divider input across its leg and gate switch) was part of th_core and so served the feedback copy alone. It is now XC3 and XC4 of th_shift, so both copies carry it and see the same tap. It lands on the tap, beside XC1, and not on the gate side (see the next two items). With the halved legs of the redesign the settling hardly depends on it: on the schematic with these estimates and 0, 50 or 100 fF more on each feedback tap, the error at slow_hot was 0.028, 0.010 and 0.010 mV and pm_track 69.3, 68.0 and 66.9 degrees (`signoff sim` of settling and stability). On the extracted core, with the estimates and the compensation on the taps, settling is 0.0003 to 0.004 mV and pm_track 65.1 to 66.0 degrees over the corners (fresh-clone CI run). The datasheet's claim that the undrawn blocks carry wire estimates is now true of every net between them and the core.
 - **G_mff headroom near Nyquist (D4).** At ff, 1.08 V, 105 C with bcs passives the G_mff gates sat at 0.875 VDD, and a 19.0625 MHz tone drove the pairs out of saturation at its peak (about -5 mV). The equal-leg lead puts them at 0.75 VDD with G_min, which gives them 0.1 V more. The redesign then spent that headroom on the sources at X: with 83 mV of degeneration and X lowered by 0.1 V the same crossing gave -3.6 mV for both pairs near Nyquist and -4.0 mV in the DC headroom row (a wide ibcg sink in th_bias had left its diode at VGS below its VDSAT there), and the DAC's cascode kept only 0.8 mV at ss, 105 C with bcs passives. With 67 mV of degeneration, X 20 mV higher and the sink back at its first size, the crossing keeps 25.7 mV (G_min) and 26.2 mV (G_mff) at the tone peak near Nyquist and 14.7 mV in the DC row, and ss, 105 C with bcs passives keeps 2.3 mV (schematic, `signoff sim benches/crossings.toml tone_nyquist headroom --corner C --schematic`). `make crossings` now runs the tone near Nyquist (`benches/tone_nyquist.sp`, bin 61) with its headroom figures at every crossing; `doc/crossings.md` has the run on the extracted core.
 - **Input short bypassed by the compensation.** The first cut of XC3 and XC4 kept the old capacitors' place, from the divider input across leg and gate switch to the gate side. In the input copy that put the input tone on the G_min gates through 85 fF while the switches were open, and the input-short row read 0.63 to 2.18 mV against 0.05 mV at every corner and sample of the first sign-off run of the redesign (`.ci/run` on a fresh clone). On the tap side they sit in parallel with XC1, so the open switches isolate the gates again; the settling error at slow_hot was 0.027 mV with them there against 0.010 mV on the gate side (schematic).
 - **Start-up limit cycle at slow_cold.** The same sign-off run gave a start-up error of 412 mV at slow_cold (extracted core). From about 0.9 us of the ramp on, each hold phase let VG's common mode follow the output to 0.77 V, which cuts the PMOS pair off, and each track phase pulled it back down through S with a swing of the output common mode from 0.03 to 0.68 V, so the loop never settled. A run of the same deck with a 1 ns step limit in place of 200 ps settled normally, so both states were reachable. During the ramp the PMOS gate switches of the feedback divider are off until the taps pass their threshold, and XC3 then drove the G_mfb gates from vout alone. With XC3 and XC4 on the taps, the extracted start-up at slow_cold settles in every run we made: 5.19 mV at 1.08 V and -40 C, and 5.18 to 5.25 mV at 1.06, 1.08 and 1.10 V and -40 and -25 C (`signoff sim signoff/banhold.toml startup --corner slow_cold --at vdd=1.06,1.08,1.10 --at temp=-40,-25`).
@@ -165,7 +165,7 @@ The matched groups of the steering block, the hold capacitors and the resistor n
 
 The previous drawing kept each source at X on its own side of the axis, so the two centroids were about 100 um apart and a gradient across the core became offset. The interleaved row puts both centroids on the axis. A common centroid for the main sinks needs two parts a side, so the schematic splits them too (XM9A, XM9B, XM10A, XM10B in `spice/th_steer.sp`), which also gives each side two length draws. The cascodes, the CMFB sinks XM19 and XM20 and the rest of the S loop stay mirrored about the axis, p side left, with the CMFB sinks 36 um apart.
 
-`make layout` writes `build/layout/th_core.gds`, and `make extract` folds Magic's netlist of it into one device for each schematic device (`scripts/merge_fingers.py`), which both configurations simulate. `signoff run signoff/th_core.toml` checks DRC, LVS and the extracted netlist, and runs the op-amp's loop in hold on th_core alone with its real loads. It gave SIGNOFF PASS, with pm_amp of 64.2 (typical), 70.3 (slow_hot), 64.3 (slow_cold) and 57.6 degrees (fast_cold) against 55. The same bench on the schematic core (`signoff sim signoff/th_core.toml stability --schematic` at each corner) gives 71.4, 78.6, 70.6 and 63.4 degrees. On the tree before the redesign the same two runs gave 66.6 against 74.5 degrees at typical and 60.5 against 67.3 at fast_cold. The drawing costs 7.2 and 5.7 degrees now against 7.8 and 6.8 then, so the lower margin comes from the schematic and not from the wiring. On the whole channel at slow_hot (`signoff sim signoff/banhold.toml settling stability --corner slow_hot`, extracted core) the settling error is 0.015 mV with a tail time constant of 1.19 ns, pm_track is 65.9 degrees at 101.5 MHz and pm_amp 70.3 degrees. The picture is made from the built GDS by `scripts/layout_png.py` (`make layout-png`).
+`make layout` writes `build/layout/th_core.gds`, and `make extract` folds Magic's netlist of it into one device for each schematic device (`scripts/merge_fingers.py`), which both configurations simulate. `signoff run signoff/th_core.toml` checks DRC, LVS and the extracted netlist, and runs the op-amp's loop in hold on th_core alone with its real loads. It gave SIGNOFF PASS in the fresh-clone CI run, with pm_amp of 64.4 (typical), 70.5 (slow_hot), 64.6 (slow_cold) and 57.8 degrees (fast_cold) against 55. The same bench on the schematic core (`signoff sim signoff/th_core.toml stability --schematic` at each corner) gives 71.4, 78.6, 70.6 and 63.4 degrees. On the tree before the redesign the same two runs gave 66.6 against 74.5 degrees at typical and 60.5 against 67.3 at fast_cold. The drawing costs 7.2 and 5.7 degrees now against 7.8 and 6.8 then, so the lower margin comes from the schematic and not from the wiring. On the whole channel at slow_hot (the same CI run, extracted core) the settling error is 0.004 mV with a tail time constant of 1.05 ns, pm_track is 65.1 degrees at 101 MHz and pm_amp 70.4 degrees. The picture is made from the built GDS by `scripts/layout_png.py` (`make layout-png`).
 
 - **Tap wiring of the feedback divider.** The first extracted run missed settling at slow_hot (0.513 mV against 0.5, where the schematic gives 0.031 mV). Runs with groups of wiring capacitors taken out put most of it on the two taps of the feedback th_shift, about 50 fF each, which the divider's own capacitors (236 fF, sized for the gate load of the tap) do not cover, so the divider lagged. A capacitor from fbp to mfbp across each tap's gate switch restores it. At slow_hot 90 fF gave 0.087 mV, 70 fF 0.40 mV and 125 fF 0.74 mV. They were first drawn as XCcp and XCcn of th_core (7.5 um cap_cmim, 85 fF), which brought the extracted settling error to 0.039 to 0.176 mV over the corners. Enlarging the divider capacitors inside th_shift instead made slow_hot worse (0.58 mV at 14 um). Both th_shift copies now carry the 85 fF themselves as XC3 and XC4, and the drawn core places them under the switches of its divider.
 - **Fingers extracted one by one.** Magic writes every finger as a device of its own, 674 PSP instances against 116 in the schematic, and the kit draws one mismatch sample for each instance. A tone run at typical on that netlist had not finished after 9.5 minutes, against 2.7 minutes on the schematic, and its mismatch would not have been the schematic's. `scripts/merge_fingers.py` folds the parallel fingers back into the schematic's devices with the drawn widths and junction areas, and keeps every capacitor. Both configurations simulate that netlist (`make extract`), and `signoff run signoff/th_core.toml` checks it against the schematic.
@@ -174,9 +174,9 @@ The previous drawing kept each source at X on its own side of the axis, so the t
 - **Supply port off its spine.** The resistor row lifted the steering rows by 13 um, and the vdd label at the left edge was left below the end of the Metal4 spine. lvs then found part of the core's vdd (the steering block and the op-amp) in a net of its own. The label now sits on the spine at the height of the X row.
 - **Bus and link checks of the script.** The script's own overlap checks stopped it three times. The 51 um XR1 brought its vdd end within 0.5 um of the dump line, so the switch row moved up by 1.6 um. The S-pair tail links still landed on the old drain level of the X row, which is now xp's. The avgp link from the divider switches ran over a landing of the divider capacitors, which moved 2 um left.
 - **Coupling capacitors.** Even folded, the 702 coupling capacitors of the extracted core made each Newton iteration 1.8 times as costly as on the schematic with ngspice's default sparse solver (the first 800 ns of the tone bench at typical, 48 s against 29 s). With KLU the same run took 31 s in the same time steps and iterations, so every whole-channel transient deck sets it.
-- **Planted fault covered by the compensation.** The first circuit fault, both th_shift capacitors moved across the VDD leg in the schematic and the layout, took pm_track to 45.8 degrees at typical before the tap compensation capacitors existed. With them in th_core it reached only 56.0 degrees at fast_cold, so the faults check of the sign-off run no longer saw it, and it stayed in as a listed miss. The lead capacitor across the VDD leg of th_lead (62.9 degrees) and the compensation capacitors landed on VDD (66.7 degrees) were not caught either. Because th_shift is shared, the patch now also changes the undrawn input copy. On the redesigned channel a copy with the patch applied and its core rebuilt gives pm_track of 52.4 (typical), 52.5 (slow_hot), 52.9 (slow_cold) and 51.3 degrees (fast_cold) in `signoff sim signoff/banhold.toml stability` (extracted core), against 65.9 degrees unpatched at slow_hot, so the faults check should now catch it. No sign-off run has judged it yet, and its row in `signoff/pending` stays until one does. A slipped decimal point in the degeneration resistor of th_gm (1.4 um for 14 um) takes pm_track to 33.5 to 37.3 degrees and is the caught circuit fault.
+- **Planted fault covered by the compensation.** The first circuit fault, both th_shift divider capacitors moved across the VDD leg in the schematic and the layout, took pm_track to 45.8 degrees at typical before the tap compensation capacitors existed. With them in th_core it reached only 56.0 degrees at fast_cold, so the faults check of the sign-off run no longer saw it, and it stayed in as a listed miss. The lead capacitor across the VDD leg of th_lead (62.9 degrees) and the compensation capacitors landed on VDD (66.7 degrees) were not caught either. Because th_shift is shared, the patch also changes the undrawn input copy. On the redesigned channel, where the 85 fF lie beside XC1 in both copies, the fault takes pm_track to 50.6 to 51.5 degrees (`signoff sim signoff/banhold.toml stability` on a patched copy with its core rebuilt), and the faults check of the sign-off run catches it at every corner. A slipped decimal point in the degeneration resistor of th_gm (0.8 um for 8 um) takes pm_track to 39.0 to 42.8 degrees and is caught as well.
 - **Broken log lines in the command benches.** ngspice buffers its standard output and not its error stream, so with both sent to one file a gmin note could land in the middle of a printed figure. The headroom bench then lost a device's VDSAT. `run_deck` in `benches/measure.py` now reads the two streams apart for both command benches, and it also fails on a fatal line, a time step too small or the transient fallback.
-- **Whole-circuit runs over 3 minutes (open).** With the extracted core, the tone testbench takes 212 s at fast_cold and an offset sample 210 s at typical with two runs on the machine, against the 3-minute aim of R13. The schematic of the previous design took 162 s and 177 s with eight runs in parallel. The PSP instances that the review cases added (ten units for each source at X, four for each cascode) and the coupling capacitors both add to it, and we did not separate the two. The split main sinks add two more instances, and the run times have not been measured again. The runs stay listed in `signoff/pending`.
+- **Whole-circuit runs over 3 minutes (open).** With the extracted core of the first cut, the tone testbench took 212 s at fast_cold and an offset sample 210 s at typical with two runs on the machine, against the 3-minute aim of R13, and a later fresh-clone CI run brought them to 156 to 180 s. The redesigned core adds about 30 devices (degeneration resistors, split sinks, the lead's legs) and more coupling capacitors. In the fresh-clone CI run of this tree, eight runs on eight cores, the tone bench took 230 to 248 s, an offset sample 212 to 233 s and the model bench 243 to 264 s. The aim is missed and stays listed in `signoff/pending`, and the whole CI run took 1474 s against its 30-minute aim.
 
 ## Noise in track
 
@@ -186,33 +186,33 @@ The channel was redesigned toward the noise row (see below). Its estimate on the
 
 | Corner | Track (uV) | 2kT/C_H (uV) | Estimate (uV) | C_H (pF) | SNR of a 0.5 Vpp tone (dB) |
 |---|---|---|---|---|---|
-| typical | 648.1 | 84.2 | 653.5 | 1.168 | 48.6 |
-| slow_hot | 670.6 | 90.2 | 676.6 | 1.284 | 48.3 |
-| slow_cold | 548.4 | 70.8 | 552.9 | 1.284 | 50.1 |
-| fast_cold | 625.2 | 78.2 | 630.1 | 1.052 | 49.0 |
+| typical | 652.9 | 84.2 | 658.3 | 1.168 | 48.6 |
+| slow_hot | 677.5 | 90.2 | 683.5 | 1.284 | 48.3 |
+| slow_cold | 554.8 | 70.8 | 559.3 | 1.284 | 50.0 |
+| fast_cold | 628.4 | 78.2 | 633.3 | 1.052 | 48.9 |
 
 Budget, as a share of the track noise power:
 
 | Group | typical | slow_hot |
 |---|---|---|
-| sources at X with their degeneration (th_steer XM4, XM5, XR4, XR5) | 22.2 %, 306 uV | 21.5 %, 311 uV |
-| op-amp input pair | 13.0 %, 234 uV | 12.9 %, 241 uV |
-| input th_shift (legs, gate switches) | 10.3 %, 208 uV | 11.8 %, 230 uV |
-| op-amp first-stage loads and cascodes | 10.2 %, 207 uV | 10.6 %, 219 uV |
-| G_min units | 7.7 %, 180 uV | 7.2 %, 179 uV |
-| main sinks at S | 7.5 %, 177 uV | 6.4 %, 170 uV |
-| G_mfb units | 5.8 %, 156 uV | 5.4 %, 156 uV |
-| rppd of the core (feedback divider, lead) | 5.2 %, 148 uV | 5.4 %, 156 uV |
+| sources at X with their degeneration (th_steer XM4, XM5, XR4, XR5) | 22.2 %, 307 uV | 21.4 %, 313 uV |
+| op-amp input pair | 12.9 %, 234 uV | 12.6 %, 241 uV |
+| input th_shift (legs, gate switches) | 10.7 %, 214 uV | 12.3 %, 238 uV |
+| op-amp first-stage loads and cascodes | 10.1 %, 207 uV | 10.4 %, 219 uV |
+| G_min units | 7.7 %, 181 uV | 7.1 %, 181 uV |
+| main sinks at S | 7.4 %, 178 uV | 6.4 %, 171 uV |
+| G_mfb units | 5.8 %, 158 uV | 5.4 %, 158 uV |
+| rppd of the core (feedback divider, lead) | 5.2 %, 149 uV | 5.4 %, 158 uV |
 | op-amp CMFB | 3.4 %, 120 uV | 3.7 %, 130 uV |
-| op-amp output stage | 3.1 %, 114 uV | 3.3 %, 121 uV |
-| op-amp nulling resistors | 2.8 %, 109 uV | 3.1 %, 117 uV |
-| S common-mode sinks | 2.7 %, 107 uV | 2.4 %, 103 uV |
+| op-amp output stage | 3.0 %, 113 uV | 3.2 %, 121 uV |
+| op-amp nulling resistors | 2.7 %, 108 uV | 3.0 %, 117 uV |
+| S common-mode sinks | 2.7 %, 108 uV | 2.4 %, 104 uV |
 | G_mff unit | 2.0 %, 91 uV | 1.8 %, 91 uV |
-| gate switches of the feedback th_shift | 1.6 %, 83 uV | 2.3 %, 102 uV |
-| cascodes X to S | 1.1 %, 67 uV | 1.0 %, 67 uV |
+| gate switches of the feedback th_shift | 1.9 %, 91 uV | 2.7 %, 112 uV |
+| cascodes X to S | 1.1 %, 68 uV | 1.0 %, 67 uV |
 | trim DAC, steering switches and keepers, all others | 1.2 % | 1.2 % |
 
-Both tables come from `signoff sim signoff/banhold.toml noise --corner C` on the extracted core of this tree. The SNR is that of a 176.8 mV rms tone against the estimate, and leaves out the distortion.
+Both tables come from the noise bench of `signoff run signoff/banhold.toml` in `.ci/run` on a fresh clone of this tree (extracted core). The SNR is that of a 176.8 mV rms tone against the estimate, and leaves out the distortion.
 
 The first cut, before the redesign, gave these (same bench, extracted core):
 
@@ -254,9 +254,9 @@ Every noise current at X, or at S, which reaches VG in track, sees the loop that
 
 that is, the channel's sampled kT/C scaled by gamma g_m/G_meff. The loop is not a single pole: the lead of G_mff and the op-amp's pole widen its noise bandwidth, and the ratio of measured to single-pole power is about 1.47 for the sources of the first cut. The figures below take gamma = 1 and that factor.
 
-- **Sources at X.** First cut: g_m = 15.8 mS a side (ten units at 165 uA), 20 times G_meff, so 101.7 uV x sqrt(20 x 1.47) = 551 uV, against 551.5 uV measured. A resistor R under a unit of transconductance g_m gives a noise current of 4kT g_m (gamma + g_m R)/(1 + g_m R)^2, which is 0.61 of the bare unit at g_m R = 0.65 (67 mV across 0.44 kohm at 154 uA). Now 9.0 mS of noise-equivalent transconductance a side against 1.16 mS and 84.2 uV of 2kT/C_H give 285 uV by hand against 306 uV measured.
+- **Sources at X.** First cut: g_m = 15.8 mS a side (ten units at 165 uA), 20 times G_meff, so 101.7 uV x sqrt(20 x 1.47) = 551 uV, against 551.5 uV measured. A resistor R under a unit of transconductance g_m gives a noise current of 4kT g_m (gamma + g_m R)/(1 + g_m R)^2, which is 0.61 of the bare unit at g_m R = 0.65 (67 mV across 0.44 kohm at 154 uA). Now 9.0 mS of noise-equivalent transconductance a side against 1.16 mS and 84.2 uV of 2kT/C_H give 285 uV by hand against 307 uV measured.
 - **Main sinks at S.** First cut: 2.73 mS a side gives 229 uV by hand, 229 uV measured. Now 2.86 mS against 1.16 mS gives 160 uV by hand, 177 uV measured.
-- **Divider legs.** The thermal noise of the legs is shaped by the tap's own capacitance (the 236 fF across the upper leg plus the tap's load, about 0.5 pF), so a tap carries about kT/C_tap whatever the resistance. Each tap reaches the output twice over (the divider's ratio is 0.5) and the two taps add, so the input th_shift gives sqrt(8kT/C_tap) = 257 uV, against 257 uV measured in the first cut. Halving the legs' resistance changed it little (257 to 208 uV, most of it from the gate switches at twice the width). Lowering it needs more tap capacitance, with the same capacitor across the upper leg.
+- **Divider legs.** The thermal noise of the legs is shaped by the tap's own capacitance (the 236 fF across the upper leg plus the tap's load, about 0.5 pF), so a tap carries about kT/C_tap whatever the resistance. Each tap reaches the output twice over (the divider's ratio is 0.5) and the two taps add, so the input th_shift gives sqrt(8kT/C_tap) = 257 uV, against 257 uV measured in the first cut. Halving the legs' resistance changed it little (257 to 214 uV, most of it from the gate switches at twice the width). Lowering it needs more tap capacitance, with the same capacitor across the upper leg.
 - **Op-amp.** The op-amp's input noise is held down by the track loop below its crossover and appears at the output, scaled by 1 + C_VG/C_H, from there to the op-amp's own crossover (0.8 GHz at typical). With 4kT/g_m of 2.11 mS for each input device, 2 x 4kT/g_m x (pi/2)(0.80 - 0.13) GHz x 1.3^2 gives 170 uV by hand against 234 uV measured for the pair. Its loads carry 3.5 mS each, more than the pair, and add almost as much.
 - **Transconductor units.** A degenerated unit's own noise current is close to 4kT times its G, so the nine (now eight) units give roughly (G_min + G_meff)/G_meff x 2kT/C_H before the bandwidth factor: about 210 uV by hand against 268 uV measured for the three groups together now.
 
@@ -290,15 +290,15 @@ Each attempt is a real design change, measured with `signoff sim` at typical and
 - **Attempt 4** removes the static cubic residue. With G_mff as one unit at half of vout, the feedback paths' cubic term is 3/8 + 1/8 of a unit's against 4/8 for G_min, so it cancels at DC (static HD3 -94 dBc against -84), and the THD of attempt 2 comes back to -78.5 dBc. The lead's zero-to-pole ratio falls from 4 to about 1.4, which cost 1.8 degrees of pm_track on the schematic (74.0 to 72.2 degrees at typical).
 - **Attempt 5** is the adopted design, except that the final tree moved X 20 mV up with 67 mV of degeneration for the crossings (below), and moved the tap compensation into th_shift (review case D3).
 
-What the adopted design gives on the extracted core is in the results of the README and the datasheet. Its noise estimate is 654 uV at typical against 879 uV for the first cut, 2.6 dB more SNR.
+What the adopted design gives on the extracted core is in the results of the README and the datasheet. Its noise estimate is 658 uV at typical against 879 uV for the first cut, 2.5 dB more SNR.
 
 ### Why 200 uV is out of reach
 
-2kT/C_H alone is 84 uV at typical, which leaves 181 uV for the track noise. Three groups each exceed that on their own: the sources at X (306 uV), the op-amp input pair (234 uV) and the input divider (208 uV), and the op-amp loads come close (207 uV). The X groups fall as 1/N in amplitude with G_meff and C_H scaled by N, the units' as 1/sqrt(N) and the op-amp and dividers not at all, so the track noise would need N near 4 together with an op-amp of about three times the input-stage current and dividers with four times the tap capacitance. With the units' linearity kept, N = 4 means four times the tails and so four times the 3.1 mA of the sources at X that feed them, about 9 mA (11 mW) more, against the 4.1 mW that the 12 mW of the power row leaves. The review's R11 expected no fix within the power and headroom budgets, and the measured levers confirm it. The row stays printed as unmet (`signoff/pending`).
+2kT/C_H alone is 84 uV at typical, which leaves 181 uV for the track noise. Three groups each exceed that on their own: the sources at X (307 uV), the op-amp input pair (234 uV) and the input divider (214 uV), and the op-amp loads come close (207 uV). The X groups fall as 1/N in amplitude with G_meff and C_H scaled by N, the units' as 1/sqrt(N) and the op-amp and dividers not at all, so the track noise would need N near 4 together with an op-amp of about three times the input-stage current and dividers with four times the tap capacitance. With the units' linearity kept, N = 4 means four times the tails and so four times the 3.1 mA of the sources at X that feed them, about 9 mA (11 mW) more, against the 4.1 mW that the 12 mW of the power row leaves. The review's R11 expected no fix within the power and headroom budgets, and the measured levers confirm it. The row stays printed as unmet (`signoff/pending`).
 
 - **Shares from noise2 (D1).** The first script took each device's share from the integrated entries of the noise2 plot. For the kit's OSDI devices (PSP MOS and r3_cmc resistors) those entries are wrong. On the channel their squares added to about 14 mV against an onoise_total of 0.87 mV, a MOS's whole-device entry repeated its input-referred drain entry, and the budget put 55 % of the estimate in the op-amp output stage. In a circuit of one resistor, one rppd and one cmim the rppd's noise2 entry reads 818 uV against a total of 74 uV. onoise_total itself is right. In the noise1 plot the device entries add up to onoise_spectrum, so the script now integrates those. It fails when they differ from onoise_spectrum by more than 1 % in power at any frequency or in the integral, and when the integral differs from onoise_total by more than 1 % (0.2 % in rms at every corner here).
 - **Extracted resistors.** Magic numbers the core's rppd segments (x486 and so on), while its MOS keep the schematic's names through the finger folding. The script joins segments through nets that touch exactly two segment ends and nothing else, and places each chain by the nets at its ends (the taps and the mean network of the feedback th_shift, mffp and mffn, the op-amp's zp, zn, lcm, vs, pg, pd and rcb, and the cascode gate of th_steer). Chains between supplies are the layout's dummies. A device that no group takes is printed in a group of its own, and in both netlists that group is empty.
-- **Poly resistors make noise.** In `tests/test_noise.py` a 1 kohm resistor and an rppd of 3066 ohm (its own DC run at 105 C) in series charge a cmim unit. The rppd takes 75.3 % of the power against 75.4 % from 4kTR, and the total is within 0.1 % of sqrt(kT/C). In the channel the rppd carry 17 % of the track power at typical: the input dividers 5.9 %, the degeneration resistors of the nine transconductors 4.9 % and the core's resistors 6.3 %.
+- **Poly resistors make noise.** In `tests/test_noise.py` a 1 kohm resistor and an rppd of 3066 ohm (its own DC run at 105 C) in series charge a cmim unit. The rppd takes 75.3 % of the power against 75.4 % from 4kTR, and the total is within 0.1 % of sqrt(kT/C). In the first cut the rppd carried 17 % of the track power at typical: the input dividers 5.9 %, the degeneration resistors of the nine transconductors 4.9 % and the core's resistors 6.3 %.
 
 ## Op-amp (th_amp)
 
