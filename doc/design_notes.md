@@ -284,6 +284,20 @@ Each attempt is a real design change, measured with `signoff sim` at typical and
 | 4: 2 and 3 with one G_mff unit behind an equal-leg lead (gates at half of vout) | 688 / 710 | -78.5 / -76.7 | -66.9 / -65.7 | 0.095 | 8.05 | all met |
 | 5: 4 with the sources degenerated (80 mV), the S-pair tail line, wider cascodes, sources trimmed for the removed unit | 634 / 660 | -78.2 / -76.3 | -66.5 / -65.0 | 0.054 | 7.88 | all met, headroom 65.7 / 15.4 mV |
 
+The largest groups of each attempt's budget at typical (schematic, rms of the group's track noise):
+
+| Attempt | sources at X (with their resistors) | op-amp input pair | input divider | op-amp loads | main sinks at S | G_min units |
+|---|---|---|---|---|---|---|
+| first cut | 520 | 243 | 243 | 211 | 221 | 214 |
+| 1 | 332 | 243 | 244 | 209 | 219 | 218 |
+| 1b | 368 | 242 | 251 | 208 | 222 | 221 |
+| 2 | 375 | 234 | 250 | 203 | 171 | 157 |
+| 3 | 535 | 242 | 202 | 214 | 223 | 221 |
+| 4 | 388 | 234 | 208 | 207 | 184 | 164 |
+| 5 | 283 | 237 | 212 | 209 | 171 | 168 |
+
+Per attempt we ran the tone at both frequencies, settling, stability, headroom and noise. The offset, start-up, clock-stop, trim-range and model benches were run only on the adopted design.
+
 - **Attempt 1** took 12 % off the noise but cost 4 dB of THD and failed the headroom row twice over. The S-pair tails XM11 and XM12 had shared the gate line of the sources, so they ran 0.15 V beyond their VSD, and lowering X lowered the cascode gate below what the sink of th_bias needs (ibcg near 0.1 V at ss, 105 C).
 - **Attempt 2** bought 17 % for 10 dB of THD. Its static HD3 rose with the units' a3 (-0.10 to -0.31 /V2), which G_mff's quarter-swing gates leave uncancelled.
 - **Attempt 3** bought nothing in noise, because the taps are kT/C limited and the X groups grew with the wider bandwidth of the faster divider, but its settling was ten times better, which made the rest of the redesign safe.
