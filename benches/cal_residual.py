@@ -9,6 +9,7 @@ import numpy as np
 import model
 from logic import read_count, run
 from measure import MeasureError, emit, prepare, read_figures, read_table, run_deck, signoff_environment
+from noise import integrate
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = ["benches/residual_tb.sv", "rtl/th_cal.sv", "model/th_model.sv"]
@@ -53,8 +54,7 @@ def integrated_noise(table, low, high):
     inside = (frequency >= low * (1 - 1e-9)) & (frequency <= high * (1 + 1e-9))
     if np.count_nonzero(inside) < 10:
         raise MeasureError("too few noise points in the band")
-    power = density[inside] ** 2
-    return float(math.sqrt(np.sum((power[1:] + power[:-1]) / 2 * np.diff(frequency[inside]))))
+    return math.sqrt(integrate(frequency[inside], density[inside]))
 
 
 def comparator_noise(folder, header, netlist, ngspice="ngspice", band=NOISE_BAND):
