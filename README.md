@@ -130,4 +130,4 @@ Wall times of each testbench in the last `.ci/run` on a fresh clone with an empt
 
 The redesigned core has about 30 more devices and more coupling capacitors than the first cut, and in this run the tone, offset, start-up and model benches took 3 to 4.4 minutes, over the 3-minute aim of R13, which stays open in `signoff/pending` (the first cut's last fresh-clone run gave 156 to 180 s). `signoff run signoff/banhold.toml` took 1403 s, with its faults, and `signoff run signoff/th_core.toml` 21 s. The whole of `.ci/run` took 1474 s (24 min 34 s), builds and tests included, inside its 30-minute aim.
 
-A later fresh-clone run of the final tree (documents changed only) took 1629 s in all and gave the same figures to the last digit. Its longest whole-circuit runs were the model bench at fast_cold (324 s), an offset sample at typical (254 s) and the tone at slow_cold (228 s), so the times move by a fifth with the machine's load.
+Two later fresh-clone runs, of the final documents and then of the final tree (a measurement script refactored, its figures unchanged), took 1629 s and 1614 s in all and gave the same figures to the last digit. Its longest whole-circuit runs were the model bench at fast_cold (324 s), an offset sample at typical (254 s) and the tone at slow_cold (228 s), so the times move by a fifth with the machine's load.
