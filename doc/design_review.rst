@@ -301,3 +301,10 @@ had landed.
        trim to 0.1 uV and the same tone at the G_min gates, and its switches
        stay off.
      - ``tests/test_merge_fingers.py`` and the design notes
+   * - D8
+     - th_cal runs once, so a code held while the supply and temperature move
+       can leave more than 2 mV.
+     - minor
+     - The datasheet says where the code holds and that rst_n must be asserted
+       again after a move.
+     - No bench; reading

@@ -26,7 +26,7 @@ The core (th_amp, both C_H, th_steer, th_lead and the feedback th_shift) is draw
 | op-amp CMFB margin | at least 45 deg | 125.0 | 127.3 | 122.3 | 122.2 | met |
 | S CMFB margin, lower of track and hold | at least 45 deg | 67.6 | 71.0 | 72.9 | 65.4 | met |
 | start-up common-mode error | at most 20 mV | 5.0 | 5.5 | 5.2 | 4.6 | met |
-| offset after calibration, worst of 4 samples | at most 2 mV | 0.34 | 0.54 | 0.52 | 0.78 | met |
+| offset after calibration, calibrated and measured at the corner, worst of 4 samples | at most 2 mV | 0.34 | 0.54 | 0.52 | 0.78 | met |
 | offset before trim, worst of 4 samples | printed | 6.9 | 6.1 | 5.9 | 7.4 | printed |
 | calibration time | at most 2000 ns | 1425.5 | 1425.5 | 1425.5 | 1425.4 | met |
 | model agreement, THD of the model against the transistors | at most 3 dB | 0.70 | 1.07 | 0.83 | 0.59 | met |

@@ -54,7 +54,7 @@ Every figure below comes from `signoff run signoff/banhold.toml` in `.ci/run` on
 | op-amp CMFB phase margin | extracted | at least 45 deg | 125.0 | 127.3 | 122.3 | 122.2 |
 | S CMFB phase margin, lower of track and hold | extracted | at least 45 deg | 67.6 | 71.0 | 72.9 | 65.4 |
 | start-up common-mode error, 2 us after a 1 us ramp | extracted | at most 20 mV | 5.0 | 5.5 | 5.2 | 4.6 |
-| offset after calibration, worst of 4 samples | extracted with logic | at most 2 mV | 0.34 | 0.54 | 0.52 | 0.78 |
+| offset after calibration, calibrated and measured at the corner, worst of 4 samples | extracted with logic | at most 2 mV | 0.34 | 0.54 | 0.52 | 0.78 |
 | offset before trim, worst of 4 samples | extracted with logic | printed | 6.9 | 6.1 | 5.9 | 7.4 |
 | calibration time from reset release | extracted with logic | at most 2000 ns | 1425.5 | 1425.5 | 1425.5 | 1425.4 |
 | model agreement, THD difference | model and extracted | at most 3 dB | 0.70 | 1.07 | 0.83 | 0.59 |
@@ -125,7 +125,7 @@ HD3 sets the THD. G_min and the feedback paths cancel their cubic terms at DC, s
 
 ## Calibration
 
-While rst_n is low the input is shorted at the G_min gates, the comparator is idle and the trim code is 64 (search code 32). After rst_n rises th_cal waits 8 cycles, then runs two 6-bit binary searches on trim[6:1] with trim[0], the half-unit cell, low. Each bit is applied at the start of a cycle, the loop settles for three cycles, and the comparator fires late in the next hold phase. The second search swaps the comparator's inputs and inverts its decision. The code c1 + c2 + 1 is applied in half steps, the short is released and cal_done rises. The comparator's clock then stops, so it draws no power and never kicks the outputs. Asserting rst_n at any time restarts the sequence.
+While rst_n is low the input is shorted at the G_min gates, the comparator is idle and the trim code is 64 (search code 32). After rst_n rises th_cal waits 8 cycles, then runs two 6-bit binary searches on trim[6:1] with trim[0], the half-unit cell, low. Each bit is applied at the start of a cycle, the loop settles for three cycles, and the comparator fires late in the next hold phase. The second search swaps the comparator's inputs and inverts its decision. The code c1 + c2 + 1 is applied in half steps, the short is released and cal_done rises. The comparator's clock then stops, so it draws no power and never kicks the outputs. Asserting rst_n at any time restarts the sequence. The trim code is found at the supply and temperature of the calibration, and the offset figures hold there. A code held while the supply and temperature move across their ranges can leave more than 2 mV, so rst_n must be asserted again after either has moved.
 
 | Step | Cycles | Outputs |
 |---|---|---|
