@@ -60,7 +60,7 @@ Other figures from the same run:
 - The G_min and G_mff pairs keep at least 155 and 156 mV of VDS above VDSAT at the tone peak.
 - The model's static HD3 is -92 to -97 dBc: what is left is the quadrature part of the paths' delays.
 
-These figures come from `.ci/run` on a fresh clone of this tree on 2026-12-23, which ended SIGNOFF PASS for both configurations, with the missed noise stretch rows and the run-time aim printed in `signoff/pending`.
+These figures come from `.ci/run` on a fresh clone of the circuit's tree on 2026-12-23, and a fresh-clone run of this tree on 2026-12-24 gave them again to the last digit; both ended SIGNOFF PASS for both configurations, with the missed noise stretch rows and the run-time aim printed in `signoff/pending`.
 
 ## The drawn core
 
@@ -109,25 +109,23 @@ The project needs `signoff`, the sign-off command installed on these machines (`
 
 ## Run times
 
-Wall times of each testbench in the last `.ci/run` on a fresh clone with an empty HOME, eight runs in parallel on 8 cores, on the extracted core. The design review (R13) aims at 3 minutes for each whole-circuit run on one thread.
+Wall times of each testbench in the last `.ci/run` on a fresh clone with an empty HOME, eight runs in parallel on 8 cores, on the extracted core, read from the file times of each run's folder. The design review (R13) aims at 3 minutes for each whole-circuit run on one thread.
 
 | Testbench | typical | longest run (corner) |
 |---|---|---|
-| tone (3.6 us) | 230 s | 248 s (slow_cold) |
-| settling (190 ns) | 48 s | 60 s (slow_hot) |
-| stability (17 AC runs) | 48 s | 100 s (fast_cold) |
-| startup (3 us) | 163 s | 183 s (slow_cold) |
-| offset with d_cosim (1.95 us), per sample | 212 s | 233 s (typical) |
-| clock stop (2.26 us) | 54 s | 54 s (typical) |
-| headroom (3 operating points) | 8 s | 11 s (slow_cold) |
-| trim range, per sample | 15 s | 33 s (typical) |
-| noise, every corner | 6 s | 6 s |
-| model (block decks, model tone, transistors' tone) | 243 s | 264 s (slow_cold) |
-| model_params (block decks alone) | 30 s | 38 s (slow_cold) |
-| cal_residual (block decks, comparator .noise, 48 calibrations in Icarus) | 105 s | 119 s (slow_hot) |
-| logic (Icarus, no corners) | 194 s | |
-| flow (OpenROAD, no corners) | 76 s | |
+| tone (3.6 us) | 405 s | 432 s (slow_cold, fast_cold) |
+| settling (190 ns) | 78 s | 81 s (fast_cold) |
+| stability (17 AC runs) | 77 s | 156 s (fast_cold) |
+| startup (3 us) | 315 s | 325 s (fast_cold) |
+| offset with d_cosim (1.95 us), per sample | 486 to 501 s | 501 s (typical) |
+| clock stop (2.26 us) | 114 s | 115 s (fast_cold) |
+| headroom (3 operating points) | 19 s | 19 s (typical) |
+| trim range, per sample | 23 to 48 s | 48 s (typical) |
+| noise, every corner | 8 s | 8 s (typical, slow_cold) |
+| model (block decks, model tone, transistors' tone) | 418 s | 468 s (slow_cold) |
+| model_params (block decks alone) | 58 s | 76 s (slow_cold) |
+| cal_residual (block decks, comparator .noise, 48 calibrations in Icarus) | 168 s | 205 s (slow_cold) |
+| logic (Icarus, no corners) | 337 s | |
+| flow (OpenROAD, no corners) | 125 s | |
 
-The redesigned core has about 30 more devices and more coupling capacitors than the first cut, and in this run the tone, offset, start-up and model benches took 3 to 4.4 minutes, over the 3-minute aim of R13, which stays open in `signoff/pending` (the first cut's last fresh-clone run gave 156 to 180 s). `signoff run signoff/banhold.toml` took 1403 s, with its faults, and `signoff run signoff/th_core.toml` 21 s. The whole of `.ci/run` took 1474 s (24 min 34 s), builds and tests included, inside its 30-minute aim.
-
-Two later fresh-clone runs, of the final documents and then of the final tree (a measurement script refactored, its figures unchanged), took 1629 s and 1614 s in all and gave the same figures to the last digit. Its longest whole-circuit runs were the model bench at fast_cold (324 s), an offset sample at typical (254 s) and the tone at slow_cold (228 s), so the times move by a fifth with the machine's load.
+In this run `signoff run signoff/banhold.toml` took 2604 s, with its faults, and `signoff run signoff/th_core.toml` 32 s. The whole of `.ci/run` took 2745 s (45 min 45 s) and 19,557 core-seconds of CPU (user plus system), over both the 30-minute aim and the 12,000 core-second budget, and it gave the same figures as the earlier runs to the last digit. Every bench took 1.6 to 2.4 times as long as in the earlier fresh-clone runs of the same circuit (1474 to 1629 s in all), Icarus and OpenROAD included, and the tone bench at typical took 419 s alone on the otherwise idle machine against 405 s among the eight, so the runs did not slow each other: the machine's cores were slower. Both misses, and the R13 aim, stay open in `signoff/pending`; at this speed on 2 cores CI would take about 163 minutes and be stopped at 120.

@@ -40,7 +40,7 @@ The sign-off corners are typical (tt, 1.2 V, 27 C), slow_hot (ss, 1.08 V, 105 C,
 
 ## Results
 
-Every figure below comes from `signoff run signoff/banhold.toml` in `.ci/run` on a fresh clone of this tree on 2026-12-23. The core (th_amp, both C_H, th_steer, th_lead and the feedback th_shift) is drawn and extracted, and every whole-circuit row simulates that extracted core with its parasitic capacitance. The other blocks run from their schematics with estimated wire loads. "Extracted" marks a figure of the whole channel on transistors with the extracted core, "schematic" one of blocks alone, "model" one of the real-number model and "logic" one of th_cal in Icarus or through the flow.
+Every figure below comes from `signoff run signoff/banhold.toml` in `.ci/run` on a fresh clone of the circuit's tree on 2026-12-23, and a fresh-clone run of this tree on 2026-12-24 gave them again to the last digit. The core (th_amp, both C_H, th_steer, th_lead and the feedback th_shift) is drawn and extracted, and every whole-circuit row simulates that extracted core with its parasitic capacitance. The other blocks run from their schematics with estimated wire loads. "Extracted" marks a figure of the whole channel on transistors with the extracted core, "schematic" one of blocks alone, "model" one of the real-number model and "logic" one of th_cal in Icarus or through the flow.
 
 | Row | Source | Limit | typical | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|---|
@@ -162,6 +162,6 @@ The core is drawn by `layout/th_core.tcl` in 260 x 265 um. The twenty source uni
 ## Unmet and open
 
 - The noise stretch rows (200 uV) are missed at 658 uV at typical and 559 to 684 uV over the corners, down from 879 uV before the redesign. The figure is an estimate from .noise in track plus 2kT/C_H, because ngspice has no periodic noise analysis. 2kT/C_H alone is 84 uV, and the sources at X, the op-amp's input pair and the input divider each exceed what is left, so the row is out of reach within the power row (design notes).
-- The design review aims at 3 minutes for each whole-circuit run on one thread. In the two fresh-clone CI runs of this tree the tone, offset and model benches took 3.5 to 5.4 minutes with eight runs on eight cores, so the aim is missed. The whole CI run stays inside its 30 minutes.
+- The design review aims at 3 minutes for each whole-circuit run on one thread. In the last fresh-clone CI run the tone, offset and model benches took 6.8 to 8.4 minutes with eight runs on eight cores (3.5 to 5.4 minutes in the two before it, on faster cores), so the aim is missed. That run took 45.7 minutes and 19,557 core-seconds in all, over CI's 30-minute aim and 12,000 core-second budget (README, Run times).
 - The calibration residual row draws the comparator's noise alone. With the channel's own held-output noise added to each decision, seeds 1 to 7 of the same bench gave 1.07 to 1.73 mV over the corners (model), inside 2 mV but not a row.
 - The least margins at the crossings of the ranges are pm_amp at ff, 1.32 V, -40 C with wcs passives (55.0 degrees against 55) and the headroom row at ss, 1.08 V, 105 C with bcs passives (2.3 mV, `doc/crossings.md`).
