@@ -60,7 +60,7 @@ Other figures from the same run:
 - The G_min and G_mff pairs keep at least 155 and 156 mV of VDS above VDSAT at the tone peak.
 - The model's static HD3 is -92 to -97 dBc: what is left is the quadrature part of the paths' delays.
 
-These figures come from `.ci/run` on a fresh clone of the circuit's tree on 2026-12-23, and a fresh-clone run of this tree on 2026-12-24 gave them again to the last digit; both ended SIGNOFF PASS for both configurations, with the missed noise stretch rows and the run-time aim printed in `signoff/pending`.
+These figures come from `.ci/run` on a fresh clone of the circuit's tree on 2026-12-23, and a fresh-clone run of this tree on 2026-12-24 gave them again to the last digit; both ended SIGNOFF PASS for both configurations, with the missed noise stretch rows, the missed run-time aims and the rows of the leaves not drawn yet printed in `signoff/pending`.
 
 ## The drawn core
 
@@ -128,4 +128,4 @@ Wall times of each testbench in the last `.ci/run` on a fresh clone with an empt
 | logic (Icarus, no corners) | 337 s | |
 | flow (OpenROAD, no corners) | 125 s | |
 
-In this run `signoff run signoff/banhold.toml` took 2604 s, with its faults, and `signoff run signoff/th_core.toml` 32 s. The whole of `.ci/run` took 2745 s (45 min 45 s) and 19,557 core-seconds of CPU (user plus system), over both the 30-minute aim and the 12,000 core-second budget, and it gave the same figures as the earlier runs to the last digit. Every bench took 1.6 to 2.4 times as long as in the earlier fresh-clone runs of the same circuit (1474 to 1629 s in all), Icarus and OpenROAD included, and the tone bench at typical took 419 s alone on the otherwise idle machine against 405 s among the eight, so the runs did not slow each other: the machine's cores were slower. Both misses, and the R13 aim, stay open in `signoff/pending`; at this speed on 2 cores CI would take about 163 minutes and be stopped at 120.
+In this run `signoff run signoff/banhold.toml` took 2604 s, with its faults, and `signoff run signoff/th_core.toml` 32 s. The whole of `.ci/run` took 2745 s (45 min 45 s) and 19,557 core-seconds of CPU (user plus system), over both the 30-minute aim and the 12,000 core-second budget, and it gave the same figures as the earlier runs to the last digit. Every bench took 1.3 to 2.4 times as long as in the earlier fresh-clone runs of the same circuit (1474 to 1629 s in all), Icarus and OpenROAD included, and the tone bench at typical took 419 s alone on the otherwise idle machine against 405 s among the eight, so the runs did not slow each other; this points to slower cores than in the earlier runs, which were not timed on this machine. Both misses, and the R13 aim, stay open in `signoff/pending`; at this speed on 2 cores CI would take about 163 minutes and be stopped at 120.

@@ -162,6 +162,6 @@ The core is drawn by `layout/th_core.tcl` in 260 x 265 um. The twenty source uni
 ## Unmet and open
 
 - The noise stretch rows (200 uV) are missed at 658 uV at typical and 559 to 684 uV over the corners, down from 879 uV before the redesign. The figure is an estimate from .noise in track plus 2kT/C_H, because ngspice has no periodic noise analysis. 2kT/C_H alone is 84 uV, and the sources at X, the op-amp's input pair and the input divider each exceed what is left, so the row is out of reach within the power row (design notes).
-- The design review aims at 3 minutes for each whole-circuit run on one thread. In the last fresh-clone CI run the tone, offset and model benches took 6.8 to 8.4 minutes with eight runs on eight cores (3.5 to 5.4 minutes in the two before it, on faster cores), so the aim is missed. That run took 45.7 minutes and 19,557 core-seconds in all, over CI's 30-minute aim and 12,000 core-second budget (README, Run times).
+- The design review's aim of 3 minutes for each whole-circuit run on one thread is missed, and the last fresh-clone CI run also missed CI's 30-minute aim and 12,000 core-second budget; its times are in the README (Run times).
 - The calibration residual row draws the comparator's noise alone. With the channel's own held-output noise added to each decision, seeds 1 to 7 of the same bench gave 1.07 to 1.73 mV over the corners (model), inside 2 mV but not a row.
 - The least margins at the crossings of the ranges are pm_amp at ff, 1.32 V, -40 C with wcs passives (55.0 degrees against 55) and the headroom row at ss, 1.08 V, 105 C with bcs passives (2.3 mV, `doc/crossings.md`).

@@ -176,7 +176,7 @@ The previous drawing kept each source at X on its own side of the axis, so the t
 - **Coupling capacitors.** Even folded, the 702 coupling capacitors of the extracted core made each Newton iteration 1.8 times as costly as on the schematic with ngspice's default sparse solver (the first 800 ns of the tone bench at typical, 48 s against 29 s). With KLU the same run took 31 s in the same time steps and iterations, so every whole-channel transient deck sets it.
 - **Planted fault covered by the compensation.** The first circuit fault, both th_shift divider capacitors moved across the VDD leg in the schematic and the layout, took pm_track to 45.8 degrees at typical before the tap compensation capacitors existed. With them in th_core it reached only 56.0 degrees at fast_cold, so the faults check of the sign-off run no longer saw it, and it stayed in as a listed miss. The lead capacitor across the VDD leg of th_lead (62.9 degrees) and the compensation capacitors landed on VDD (66.7 degrees) were not caught either. Because th_shift is shared, the patch also changes the undrawn input copy. On the redesigned channel, where the 85 fF lie beside XC1 in both copies, the fault takes pm_track to 50.6 to 51.5 degrees (`signoff sim signoff/banhold.toml stability` on a patched copy with its core rebuilt), and the faults check of the sign-off run catches it at every corner. A slipped decimal point in the degeneration resistor of th_gm (0.8 um for 8 um) takes pm_track to 39.0 to 42.8 degrees and is caught as well.
 - **Broken log lines in the command benches.** ngspice buffers its standard output and not its error stream, so with both sent to one file a gmin note could land in the middle of a printed figure. The headroom bench then lost a device's VDSAT. `run_deck` in `benches/measure.py` now reads the two streams apart for both command benches, and it also fails on a fatal line, a time step too small or the transient fallback.
-- **Whole-circuit runs over 3 minutes (open).** With the extracted core of the first cut, the tone testbench took 212 s at fast_cold and an offset sample 210 s at typical with two runs on the machine, against the 3-minute aim of R13, and a later fresh-clone CI run brought them to 156 to 180 s. The redesigned core adds about 30 devices (degeneration resistors, split sinks, the lead's legs) and more coupling capacitors. In the fresh-clone CI run of this tree, eight runs on eight cores, the tone bench took 230 to 248 s, an offset sample 212 to 233 s and the model bench 243 to 264 s, and in a second one of the final tree the model bench took up to 324 s. The aim is missed and stays listed in `signoff/pending`, and the whole CI run took 1474 s against its 30-minute aim.
+- **Whole-circuit runs over 3 minutes (open).** With the extracted core of the first cut, the tone testbench took 212 s at fast_cold and an offset sample 210 s at typical with two runs on the machine, against the 3-minute aim of R13, and a later fresh-clone CI run brought them to 156 to 180 s. The redesigned core adds about 30 devices (degeneration resistors, split sinks, the lead's legs) and more coupling capacitors. In the fresh-clone CI run of this tree, eight runs on eight cores, the tone bench took 230 to 248 s, an offset sample 212 to 233 s and the model bench 243 to 264 s, and in a second one of the final tree the model bench took up to 324 s. The aim is missed and stays listed in `signoff/pending`, and the whole CI run took 1474 s against its 30-minute aim. A later fresh-clone run of the same circuit, with the same figures, took 2745 s and 19,557 core-seconds, over CI's 30-minute aim and 12,000 core-second budget: every bench ran 1.3 to 2.4 times as long, Icarus and OpenROAD too, and the tone bench alone on the idle machine took as long as among eight runs, which points to slower cores. Nothing in the benches was shortened; the miss is listed in `signoff/pending` (README, Run times).
 
 ## Noise in track
 
